@@ -1,0 +1,141 @@
+"""Sdd11, gain and bandwidth of stoic_rx at the code that its own power-up search finds.
+
+Run by signoff as a command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
+works in $SIGNOFF_DIR and prints its figures as name = value.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from stoic import sparams  # noqa: E402
+
+SEARCH = """\
+* power-up search
+.include {header}
+.include {netlist}
+.include {rx}
+.include {fixture}
+.param vload={vload}
+cpadp padp 0 50f
+cpadn padn 0 50f
+xdut padp padn outp outn vdd 0 vtap ibias rep ext cal_clk rst_n done code4 code3 code2 code1 code0 tp tn stoic_rx
+xload outp outn loadp loadn ibias_load vload 0 stoic_cml
+.tran 50p 180n
+.meas tran code find par('(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4))/v(vdd)') at=175n
+.meas tran done_level find par('v(done)/v(vdd)') at=175n
+.end
+"""
+
+PORTS = """\
+* ports at the found code
+.include {header}
+.include {netlist}
+.include {rx}
+.param vload={vload}
+vdd vdd 0 {{vdd}}
+vtap vtap_src 0 1.1
+rtap vtap_src vtap 0.5
+ibias vdd ibias 100u
+vload vload 0 {{vload}}
+ibias_load vload ibias_load 100u
+rext vtap ext 400
+vclk cal_clk 0 0
+vcmp_en cmp_en 0 0
+{code_sources}
+
+* 50 ohm ports, biased at the tap as the charged coupling capacitors are
+vs1 s1 0 dc 1.1 ac 1
+rs1 s1 s1p 50
+vi1 s1p padp 0
+vs2 s2 0 dc 1.1 ac 0
+rs2 s2 s2p 50
+vi2 s2p padn 0
+cpadp padp 0 50f
+cpadn padn 0 50f
+
+xcore padp padn outp outn vdd 0 vtap ibias rep ext cal_clk cmp_en cmp code4 code3 code2 code1 code0 tp tn stoic_rx_core
+xload outp outn loadp loadn ibias_load vload 0 stoic_cml
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 40 10meg 30g
+let vp1 = v(padp)
+let vn1 = v(padn)
+let ip1 = i(vi1)
+let in1 = i(vi2)
+let vo1 = v(outp) - v(outn)
+wrdata port1.txt vp1 vn1 ip1 in1 vo1
+alter vs1 acmag = 0
+alter vs2 acmag = 1
+ac dec 40 10meg 30g
+let vp2 = v(padp)
+let vn2 = v(padn)
+let ip2 = i(vi1)
+let in2 = i(vi2)
+let vo2 = v(outp) - v(outn)
+wrdata port2.txt vp2 vn2 ip2 in2 vo2
+.endc
+.end
+"""
+
+
+def ngspice(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^error|simulation interrupted", done.stdout + done.stderr):
+        raise SystemExit(f"ngspice failed on {name}; see {folder / name}.log")
+    return done.stdout
+
+
+def measure(text, name):
+    found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    if not found:
+        raise SystemExit(f"no {name} in the ngspice output")
+    return float(found[1])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    rx = (ROOT / "spice/stoic_rx.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "stoic_rx.spice").write_text(rx)
+    names = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+             "rx": folder / "stoic_rx.spice", "fixture": ROOT / "benches/rx_bench.inc",
+             "vload": os.environ["SIGNOFF_VLOAD"]}
+
+    searched = ngspice(SEARCH.format(**names), folder, "search")
+    code = round(measure(searched, "code"))
+    if measure(searched, "done_level") < 0.9 or not 0 <= code <= 31:
+        raise SystemExit("the power-up search did not finish")
+
+    levels = [f"vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5)]
+    ngspice(PORTS.format(code_sources="\n".join(levels), **names), folder, "ports")
+
+    freq, first = sparams.read_wrdata(folder / "port1.txt", 5)
+    _, second = sparams.read_wrdata(folder / "port2.txt", 5)
+    v = np.stack([first[:, 0:2], second[:, 0:2]], axis=2)
+    i = np.stack([first[:, 2:4], second[:, 2:4]], axis=2)
+    s = sparams.s_from_ports(v, i)
+    worst = sparams.worst_db(freq, sparams.sdd11(s))
+
+    pad = (first[:, 0] - first[:, 1]) - (second[:, 0] - second[:, 1])
+    out = first[:, 4] - second[:, 4]
+    gain, bandwidth = sparams.gain_bandwidth(freq, out / pad)
+
+    print(f"code = {code}")
+    print(f"sdd11_db = {worst:.3f}")
+    print(f"gain_db = {gain:.3f}")
+    print(f"bw_ghz = {bandwidth / 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    main()

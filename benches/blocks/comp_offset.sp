@@ -1,0 +1,100 @@
+stoic_comp offset with kickback and decision time
+
+.param vdd=1.8
+.param dstart=-10m dend=10m cycles=80 alternate=0
+
+* comparator, loaded by a gate on each output
+xdut inp inn clk q qb vdd 0 stoic_comp
+xloadq q 0 0 vdd vdd nq sky130_fd_sc_hd__inv_1
+xloadqb qb 0 0 vdd vdd nqb sky130_fd_sc_hd__inv_1
+vsupply vdd 0 {vdd}
+
+* clock as in the receiver, evaluating while cal_clk is low
+vcal cal_clk 0 pulse({vdd} 0 10n 30p 30p 9.97n 20n)
+xclock cal_clk vdd 0 0 vdd vdd clk sky130_fd_sc_hd__nor2b_1
+
+* replica and external resistor, 400 ohm each to the tap with a 1 mA sink
+vtap tap 0 1.1
+vrampp tapp altp pwl(0 {dstart/2} {20n*cycles} {dend/2})
+valtp altp tap pulse({-alternate/2} {alternate/2} 20n 1n 1n 19n 40n)
+vrampn tap altn pwl(0 {dstart/2} {20n*cycles} {dend/2})
+valtn altn tapn pulse({-alternate/2} {alternate/2} 20n 1n 1n 19n 40n)
+rext tapp inp 400
+rrep tapn inn 400
+iext inp 0 1m
+irep inn 0 1m
+
+* ext pin estimate, and the 1 pF MIM on rep that stands for it
+cpin inp 0 1p
+xcrep inn 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+.tran 20p {20n*cycles}
+
+.control
+set num_threads=1
+save v(q) v(qb) v(clk) v(vdd) v(tapp) v(tapn)
+run
+
+* decisions as the search takes them, 0.5 ns before cal_clk rises
+linearize v(q) v(vdd) v(tapp) v(tapn)
+let half = 0.5*v(vdd)[0]
+let step = time[1] - time[0]
+let count = floor(time[length(time) - 1]/20n)
+let k = 1
+let flip = 0
+let changes = 0
+let before = v(q)[floor(19.5n/step + 0.5)] gt half
+while k < count
+  let now = v(q)[floor((20n*k + 19.5n)/step + 0.5)] gt half
+  if now ne before
+    let changes = changes + 1
+    if flip = 0
+      let flip = k
+    end
+  end
+  let before = now
+  let k = k + 1
+end
+if flip = 0
+  echo "error: the decision never flips within the ramp"
+end
+
+* offset: the tap difference halfway between the last 0 and the first 1
+let middle = floor(20n*flip/step + 0.5)
+let offset_mv = floor(1e6*(v(tapp)[middle] - v(tapn)[middle]) + 0.5)/1000
+echo "offset_mv = $&offset_mv"
+echo "decision_changes = $&changes"
+
+* decision time: alternate 1 mV either side of the offset
+let centre = offset_mv/1000
+alterparam dstart = $&centre
+alterparam dend = $&centre
+alterparam alternate = 2m
+alterparam cycles = 6
+reset
+run
+let half = 0.5*v(vdd)[0]
+let high = 0.9*v(vdd)[0]
+let low = 0.1*v(vdd)[0]
+let worst = 0
+let k = 1
+while k < 6
+  let edge = k + 1
+  meas tran tclock when v(clk)=$&half rise=$&edge
+  let stop = tclock + 10n
+  if k % 2
+    meas tran tsettle when v(qb)=$&low cross=last from=$&tclock to=$&stop
+  else
+    meas tran tsettle when v(q)=$&low cross=last from=$&tclock to=$&stop
+  end
+  let delay = tsettle - tclock
+  if delay gt worst
+    let worst = delay
+  end
+  let k = k + 1
+end
+let decision_ns = worst*1e9
+echo "decision_ns = $&decision_ns"
+.endc
+
+.end

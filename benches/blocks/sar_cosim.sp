@@ -1,0 +1,62 @@
+stoic_sar co-simulation smoke test
+
+* The library path starts with $ROOT, which is replaced by the repository
+* root before the deck runs. Build the library first with the cosim make target.
+
+.param vdd=1.8
+
+vdd vdd 0 {vdd}
+
+* clock and reset through 50 ohm
+vclk clk_source 0 pulse(0 {vdd} 10n 30p 30p 9.97n 20n)
+rclk clk_source clk 50
+cclk clk 0 10f
+vrst rst_source 0 pwl(0 0 45n 0 45.03n {vdd} 205n {vdd} 205.03n 0 245n 0 245.03n {vdd})
+rrst rst_source rst_n 50
+crst rst_n 0 10f
+
+* target plus half an lsb, 9 for the first search and 22 for the second
+vtarget target 0 pwl(0 9.5 220n 9.5 220.03n 22.5)
+
+* bridges and gates
+.model to_logic adc_bridge(in_low=0.6 in_high=1.2 rise_delay=20p fall_delay=20p)
+.model decision adc_bridge(in_low=-0.25 in_high=0.25 rise_delay=20p fall_delay=20p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=30p t_fall=30p)
+.model and_gate d_and(rise_delay=50p fall_delay=50p input_load=1f)
+.model latch d_dff(clk_delay=100p set_delay=100p reset_delay=100p ic=0 data_load=1f clk_load=1f
++ set_load=1f reset_load=1f rise_delay=20p fall_delay=20p)
+.model sar d_cosim(simulation="$ROOT/build/cosim/stoic_sar_cosim.so" delay=100p)
+
+* search logic
+abridge_in [clk rst_n] [clk_d rst_n_d] to_logic
+asar [cmp_d rst_n_d clk_d] [cmp_en_d done_d code4_d code3_d code2_d code1_d code0_d] sar
+abridge_out [cmp_en_d done_d code4_d code3_d code2_d code1_d code0_d]
++ [cmp_en done code4 code3 code2 code1 code0] to_analog
+
+* comparator stand-in, clocked while clk is low and cmp_en is high
+bcode code_value 0 v=(v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4))/{vdd}
+adecide [%vd(target code_value)] [keep_d] decision
+acomparator_clock [~clk_d cmp_en_d] comparator_clock_d and_gate
+acomparator keep_d comparator_clock_d null null cmp_d null latch
+
+.control
+set num_threads=1
+tran 100p 410n
+
+meas tran supply find v(vdd) at=200n
+meas tran code_at_first find v(code_value) at=200n
+meas tran done_at_first find v(done) at=200n
+meas tran code_at_end find v(code_value) at=400n
+meas tran done_at_end find v(done) at=400n
+
+let first_code = floor(code_at_first + 0.5)
+let first_done = floor(done_at_first/supply + 0.5)
+let final_code = floor(code_at_end + 0.5)
+let final_done = floor(done_at_end/supply + 0.5)
+echo "code_first = $&first_code"
+echo "done_first = $&first_done"
+echo "code = $&final_code"
+echo "done = $&final_done"
+.endc
+
+.end

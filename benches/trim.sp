@@ -1,0 +1,24 @@
+STOIC power-up trim, loop closed on transistors
+
+.include ../spice/stoic_rx.spice
+.include rx_bench.inc
+.param vdd=1.8 vload=1.8
+
+* pads: AC-coupled link, so no DC source; bond pad capacitance only
+cpadp padp 0 50f
+cpadn padn 0 50f
+
+* differential test current at the termination's own terminals
+itest tn tp 100u
+
+xdut padp padn outp outn vdd 0 vtap ibias rep ext cal_clk rst_n done code4 code3 code2 code1 code0 tp tn stoic_rx
+xload outp outn loadp loadn ibias_load vload 0 stoic_cml
+
+.tran 50p 200n
+.meas tran untrimmed_ohm find par('(v(tp)-v(tn))/100u') at=48n
+.meas tran term_ohm find par('(v(tp)-v(tn))/100u') at=195n
+.meas tran code find par('(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4))/v(vdd)') at=195n
+.meas tran done_level find par('v(done)/v(vdd)') at=195n
+.meas tran replica_ohm find par('(v(vtap)-v(rep))/1m') at=195n
+.meas tran replica_error_pct param='100*(replica_ohm/(4*term_ohm)-1)'
+.end

@@ -1,0 +1,15 @@
+import sys; sys.path.insert(0, __import__("os").path.dirname(__file__))
+from sch import Sch
+L = sys.argv[2] if len(sys.argv) > 2 else "2.3"
+s = Sch()
+s.pins(-400, -300, [("ipin", "inp"), ("ipin", "inn"), ("opin", "outp"), ("opin", "outn"), ("iopin", "ibias"), ("iopin", "vdd"), ("iopin", "vss")])
+s.text(-400, -380, "CML gain stage", 0.5)
+s.res(0, -200, "1p41", "RLN[3:0]", L, "vdd", "outn", "vss", "four 800 ohm legs: 200 ohm load, gain >3 dB at ff_hot")
+s.res(400, -200, "1p41", "RLP[3:0]", L, "vdd", "outp", "vss")
+s.mos(0, 0, "nfet_01v8", "M1", 56, 0.15, 8, "outn", "inp", "tail", "vss", "gm for 1 mA, 85 fF with Miller")
+s.mos(400, 0, "nfet_01v8", "M2", 56, 0.15, 8, "outp", "inn", "tail", "vss")
+s.mos(200, 200, "nfet_01v8", "MT", 80, 0.5, 40, "tail", "ibias", "vss", "vss", "2.0 mA tail, 20 x diode")
+s.mos(-200, 200, "nfet_01v8", "MB", 4, 0.5, 2, "ibias", "ibias", "vss", "vss", "100 uA bench current")
+s.cap(600, -100, "CWP", "20f", "outp", "vss", "wire load")
+s.cap(700, -100, "CWN", "20f", "outn", "vss", "wire load")
+s.save(sys.argv[1])
