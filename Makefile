@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HOME ?= /tmp
 
 .PHONY: all netlists test signoff receiver blocks clean
-all: netlists cosim
+all: netlists cosim build/prbs7_6g.inc build/prbs7_8g.inc
 
 netlists: $(NETLISTS)
 
@@ -23,3 +23,11 @@ test: all
 
 clean:
 	rm -rf build
+
+# PRBS7 sources: 16 settling bits, then two whole periods
+build/prbs7_6g.inc: stoic/prbs.py
+	@mkdir -p build
+	python3 -m stoic.prbs --rate 6e9 --bits 270 --edge 30e-12 --swing 0.2 --common 1.1 --start 170e-9 --out $@
+build/prbs7_8g.inc: stoic/prbs.py
+	@mkdir -p build
+	python3 -m stoic.prbs --rate 8e9 --bits 270 --edge 30e-12 --swing 0.2 --common 1.1 --start 170e-9 --out $@

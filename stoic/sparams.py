@@ -7,7 +7,7 @@ def read_table(path, scale, columns):
     The file must be written with `set wr_singlescale` and `set wr_vecnames`,
     so that the first line names the scale (time or frequency) and then every
     column once, and the scale appears only in the first column. Names with
-    blanks would break the header, so each expression is given a name with
+    blanks would break the header, so an expression is given a name with
     `let` before it is written. Anything else raises ValueError.
     """
     with open(path) as file:

@@ -19,6 +19,8 @@ TAU = 0.4 * UNIT
 def low_pass(bits, amplitude=0.2, latency=0.25 * UNIT, tau=TAU, seed=1):
     """NRZ of +-amplitude through a first-order low-pass, on a jittered time grid.
 
+    The grid holds every bit edge, as ngspice's does at source corners.
+
     Returns the waveform and the exact output at the end of every bit.
     """
     levels = np.where(bits == 1, amplitude, -amplitude)
@@ -32,8 +34,10 @@ def low_pass(bits, amplitude=0.2, latency=0.25 * UNIT, tau=TAU, seed=1):
 
     stop = START + latency + (len(bits) + 3) * UNIT
     rng = np.random.default_rng(seed)
-    t = np.sort(np.concatenate([[0.0, stop], rng.uniform(0, stop, int(stop / UNIT * 200))]))
     edge = START + latency
+    corners = edge + np.arange(len(bits) + 1) * UNIT
+    t = np.sort(np.concatenate([[0.0, stop], corners,
+                                rng.uniform(0, stop, int(stop / UNIT * 200))]))
     k = np.clip(np.floor((t - edge) / UNIT).astype(int), 0, len(bits) - 1)
     v = levels[k] + (starts[k] - levels[k]) * np.exp(-(t - edge - k * UNIT) / tau)
     v[t < edge] = 0.0

@@ -60,8 +60,11 @@ if flip = 0
 end
 
 * offset: the tap difference halfway between the last 0 and the first 1
-let middle = floor(20n*flip/step + 0.5)
-let offset_mv = floor(1e6*(v(tapp)[middle] - v(tapn)[middle]) + 0.5)/1000
+* sampled 9 ns either side, since linearize misreads points on a breakpoint
+let before = floor((20n*flip - 9n)/step + 0.5)
+let after = floor((20n*flip + 9n)/step + 0.5)
+let middle = 0.5*(v(tapp)[before] - v(tapn)[before] + v(tapp)[after] - v(tapn)[after])
+let offset_mv = floor(1e6*middle + 0.5)/1000
 echo "offset_mv = $&offset_mv"
 echo "decision_changes = $&changes"
 
