@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HOME ?= /tmp
 
-.PHONY: all netlists test signoff receiver blocks clean
+.PHONY: all netlists test receiver blocks clean
 all: netlists cosim build/prbs7_6g.inc build/prbs7_8g.inc
 
 netlists: $(NETLISTS)
@@ -31,3 +31,15 @@ build/prbs7_6g.inc: stoic/prbs.py
 build/prbs7_8g.inc: stoic/prbs.py
 	@mkdir -p build
 	python3 -m stoic.prbs --rate 8e9 --bits 270 --edge 30e-12 --swing 0.2 --common 1.1 --start 170e-9 --out $@
+
+# the whole input at typical: trimmed termination, eye and supply current, and an eye plot
+receiver: all
+	signoff sim signoff/stoic.toml trim --corner tt --samples 0
+	signoff sim signoff/stoic.toml receiver --corner tt
+	cp build/signoff/stoic.sim.receiver/spec/receiver/tt/eye.png build/eye_tt.png
+	@echo "eye plot: build/eye_tt.png"
+
+# design benches of the blocks, held to no row
+BLOCKS := esd_cap cml term_code comp_offset
+blocks: all
+	for bench in $(BLOCKS); do signoff sim signoff/stoic.toml $$bench || exit 1; done
