@@ -9,8 +9,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from stoic import sparams  # noqa: E402
@@ -122,14 +120,7 @@ def main():
 
     freq, first = sparams.read_wrdata(folder / "port1.txt", 5)
     _, second = sparams.read_wrdata(folder / "port2.txt", 5)
-    v = np.stack([first[:, 0:2], second[:, 0:2]], axis=2)
-    i = np.stack([first[:, 2:4], second[:, 2:4]], axis=2)
-    s = sparams.s_from_ports(v, i)
-    worst = sparams.worst_db(freq, sparams.sdd11(s))
-
-    pad = (first[:, 0] - first[:, 1]) - (second[:, 0] - second[:, 1])
-    out = first[:, 4] - second[:, 4]
-    gain, bandwidth = sparams.gain_bandwidth(freq, out / pad)
+    worst, gain, bandwidth = sparams.pad_figures(freq, first, second)
 
     print(f"code = {code}")
     print(f"sdd11_db = {worst:.3f}")

@@ -126,3 +126,24 @@ def gain_bandwidth(freq, h):
     fraction = (gain - 3 - db[k - 1]) / (db[k] - db[k - 1])
     logf = np.log10(freq[k - 1]) + fraction * np.log10(freq[k] / freq[k - 1])
     return gain, 10 ** logf
+
+
+def pad_figures(freq, first, second, fmin=50e6, fmax=5e9):
+    """Worst Sdd11 in dB, gain in dB and -3 dB frequency from the two port runs.
+
+    first and second are (nf, 5) complex arrays of v(padp), v(padn), the
+    currents into padp and padn, and the differential output, with port 1
+    driven and then port 2. The gain is output over pad voltage for the
+    differential drive, which is the first run less the second.
+    """
+    first = np.asarray(first)
+    second = np.asarray(second)
+    if first.shape != second.shape or first.ndim != 2 or first.shape[1] != 5 or len(freq) != len(first):
+        raise ValueError(f"expected two (nf, 5) arrays over {len(freq)} frequencies, "
+                         f"got {first.shape} and {second.shape}")
+    v = np.stack([first[:, 0:2], second[:, 0:2]], axis=2)
+    i = np.stack([first[:, 2:4], second[:, 2:4]], axis=2)
+    worst = worst_db(freq, sdd11(s_from_ports(v, i)), fmin, fmax)
+    pad = (first[:, 0] - first[:, 1]) - (second[:, 0] - second[:, 1])
+    gain, bandwidth = gain_bandwidth(freq, (first[:, 4] - second[:, 4]) / pad)
+    return worst, gain, bandwidth
