@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HOME ?= /tmp
 
-.PHONY: all netlists test receiver blocks clean
+.PHONY: all netlists test receiver blocks draw clean
 all: netlists cosim build/prbs7_6g.inc build/prbs7_8g.inc
 
 netlists: $(NETLISTS)
@@ -43,3 +43,10 @@ receiver: all
 BLOCKS := esd_cap cml term_code comp_offset
 blocks: all
 	for bench in $(BLOCKS); do signoff sim signoff/stoic.toml $$bench || exit 1; done
+
+# the schematics are drawn by scripts; redraw after changing a script
+DRAWN := esd cml tcoil comp
+draw:
+	for cell in $(DRAWN); do python3 xschem/draw/$$cell.py xschem/stoic_$$cell.sch || exit 1; done
+	python3 xschem/draw/term.py xschem/stoic_term.sch term
+	python3 xschem/draw/term.py xschem/stoic_replica.sch replica 5.3

@@ -98,6 +98,137 @@ res_high_po_1p41 units of 2.3 um in parallel (about 200 ohm), since the
 kit's end resistance is larger than 200 ohm for a single device. The cml
 bench gives 5.6 dB and a 5.9 GHz pole at tt with the copy as load.
 
+Calibration comparator
+----------------------
+
+stoic_comp is a StrongARM latch with an nfet_01v8_lvt input pair, followed by two inverters on each side and a NAND SR latch. The latch evaluates while clk is high and precharges while clk is low. The SR latch holds the last decision through the precharge phase, so the trim search can take q at the next rising edge of cal_clk. Output q is 1 when v(inp) was above v(inn) at the evaluating edge. Each input carries 2 pF of MIM capacitance to vss, which turns the kickback of the pair into a common-mode step.
+
+Ports
+~~~~~
+
+====  =========  ==============================================================
+Port  Direction  Function
+====  =========  ==============================================================
+inp   input      ext side of the comparison
+inn   input      rep side of the comparison
+clk   input      high to evaluate, low to precharge (nor2b output)
+q     output     1 when inp was above inn at the last evaluation
+qb    output     complement of q
+vdd   supply     1.62 to 1.98 V
+vss   supply     ground
+====  =========  ==============================================================
+
+The netlisted subcircuit line is ``.subckt stoic_comp inp inn clk q qb vdd vss``.
+
+Operation
+~~~~~~~~~
+
+While clk is low, M7 to M10 hold both outputs (outm, outp) and both drain nodes (xm, xp) at vdd, and the tail M0 is off. Both first inverters then output 0, both second inverters output 1, and the SR latch keeps its state. When clk rises, the pair discharges xm and xp, the cross-coupled nfets M3 and M4 and then the pfets M5 and M6 turn on, and the latch regenerates. If inp is higher, outm falls, setb falls and q rises. After the decision no path from vdd to vss remains, and once clk stops low only leakage flows.
+
+Before they part, both outputs fall together to about 0.7 V at ss_cold and 1.0 V at ff_hot. The first inverter of each side therefore has a low threshold (strong nfet, weak pfet) and the second a high one, so the common-mode dip never reaches the SR latch.
+
+Devices
+~~~~~~~
+
+Every MOS carries the junction areas of the kit symbol's template (0.29 um diffusions), and the reason for its size is written beside it in the schematic.
+
+=============================  ==============  ==========  ==  ==================================
+Devices                        Model           W/L (um)    nf  Role
+=============================  ==============  ==========  ==  ==================================
+M0                             nfet_01v8       8/0.15      2   tail switch
+M1, M2                         nfet_01v8_lvt   30/1        4   input pair, 30 um^2 each
+M3, M4                         nfet_01v8       4/0.5       2   latch nfets
+M5, M6                         pfet_01v8       8/0.3       2   latch pfets
+M7, M8                         pfet_01v8       1/0.15      1   output precharge
+M9, M10                        pfet_01v8       1/0.15      1   drain precharge
+M19, M23 and M20, M24          pfet / nfet     0.42 / 1.5  1   first inverters, low threshold
+M21, M25 and M22, M26          pfet / nfet     1.5 / 0.42  1   second inverters, high threshold
+M11, M12, M15, M16             pfet_01v8       1/0.15      1   SR latch pull-ups
+M13, M14, M17, M18             nfet_01v8       1/0.15      1   SR latch stacks
+C1, C2 (inp) and C3, C4 (inn)  cap_mim_m3_1    22 x 22     1   0.98 pF each at typical
+=============================  ==============  ==========  ==  ==================================
+
+The inverter lengths are all 0.15 um. Estimated wire loads are capacitors to vss marked as such in the schematic: 1 fF on xm and xp, 2 fF on outm, outp, the tail, q and qb, and 5 fF on clk. They must leave the schematic before LVS.
+
+Offset
+~~~~~~
+
+The kit models mismatch as a threshold shift only. In the ``_mm`` sections of sky130.lib.spice, MC_MM_SWITCH is 1 and each device draws ``delvto`` with a sigma of A_VT/sqrt(W L), where A_VT is 5.456 mV um for nfet_01v8_lvt, 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8 (the nfet_01v8 value is scaled up by a geometry factor, about 1.2 for M3). ngspice draws one value per instance from ``.option seed``.
+
+Shifting the gate of one device by 10 mV in the typical netlist moved the offset by 0.75 mV for M3 and by less than the 0.25 mV resolution for M5 and M9. Pelgrom's rule then gives 1.41 mV for the pair and 0.30 mV for the nfet latch, which is 1.44 mV of offset sigma in all. For an earlier sizing (12/2 um pair), a fit of eight mismatch samples to their drawn thresholds reproduced every offset within the bench resolution from the pair and latch thresholds alone.
+
+=====================================  ===========  ============  =============
+Mismatch run (tt, 27 C, 1.8 V)         Samples      Sigma (mV)    3 sigma (mV)
+=====================================  ===========  ============  =============
+ngspice seeds 1 to 20, by hand         20           1.60          4.8
+signoff sim, samples 30                30           1.60          -4.89, +4.71
+Pelgrom estimate                                    1.44          4.3
+=====================================  ===========  ============  =============
+
+The largest single offset among the 50 samples is 3.25 mV. The specification's budget is 6 mV at 3 sigma.
+
+Kickback
+~~~~~~~~
+
+Each decision pulls the inputs down by 15 mV at tt, 11 mV at ss_cold and 19 mV at ff_hot, so the pair kicks back about 45 fC per input into the 3 pF that each side carries in the system. The two sides differ by less than 0.1 mV at typical. The bench puts a plain 1 pF capacitor on inp for the pin of the external resistor and a 1 pF MIM on inn for the one that stoic_rx adds, so the MIM corners leave a difference.
+
+===========================================  ================
+Case (tt, 27 C, 1.8 V, 0.05 mV steps)        Offset (mV)
+===========================================  ================
+typical capacitors, rising ramp              -0.05
+typical capacitors, falling ramp             -0.05
+MIM high (res and cap high)                  +0.25
+MIM low (res and cap low)                    -0.45
+pin estimate 0.5 pF instead of 1 pF          +1.5
+pin estimate 1.5 pF instead of 1 pF          -1.2
+===========================================  ================
+
+Note that the pin estimate matters more than the MIM corner. An error of 0.5 pF on the ext pin moves the trip point by about 1.3 mV, which is 0.3% of the 400 mV drop.
+
+Corners
+~~~~~~~
+
+The offset below carries no mismatch and is read at 0.25 mV resolution. Passive corners follow the process as in the corner table (ss with high, ff with low resistors and capacitors), and the crossings swap them. Decision time runs from clk at half of vdd to the falling output within 10% of vss, with 1 mV either side of the measured offset.
+
+=================================  =============  ===============
+Corner                             offset_mv      decision_ns
+=================================  =============  ===============
+tt, 27 C, 1.8 V                    0              1.22
+ss_cold, -40 C, 1.62 V             +0.25          1.87
+ss_hot, 125 C, 1.62 V              +0.25          1.66
+ff_cold, -40 C, 1.98 V             -0.5           0.89
+ff_hot, 125 C, 1.98 V              -0.5           0.94
+ss, low passives, -40 C, 1.62 V    -0.25          1.87
+ff, high passives, 125 C, 1.98 V   +0.25          0.94
+ff, low passives, 125 C, 1.62 V    -0.5           1.21
+ss, high passives, 125 C, 1.98 V   +0.25          1.25
+=================================  =============  ===============
+
+signoff sim gave 1.21 ns at tt and 1.84 ns at ss_cold for the same deck. Every run showed exactly one change of decision over the ramp.
+
+Supply current after the clock stops low is 2 nA at tt and 0.48 uA at ff_hot after 2 us. While the clock runs, the comparator takes 0.32 pC per cycle at tt (16 uA at 50 MHz), all of it dynamic. About 0.8 uA still flows at the end of each precharge phase, because the pair slowly charges the tail node in weak inversion.
+
+Testbench
+~~~~~~~~~
+
+benches/blocks/comp_offset.sp instantiates the comparator, loads q and qb with sky130_fd_sc_hd__inv_1 gates, and clocks it through sky130_fd_sc_hd__nor2b_1 from a 30 ps source, 10 ns evaluating in each 20 ns. Each input is fed from the 1.1 V tap through 400 ohm with a 1 mA sink, as in the receiver. The tap difference ramps from -10 mV to +10 mV over 80 cycles (0.25 mV per decision). The deck samples q 0.5 ns before cal_clk rises, which is when the search takes it, and prints the tap difference halfway between the last 0 and the first 1 as ``offset_mv``. It also prints ``decision_changes``, which must be 1. It then resets, holds the inputs 1 mV either side of that offset for five decisions and prints the slowest as ``decision_ns``. A run takes 5 to 10 s once the models are loaded.
+
+The offset is signed, so a row on it needs both a minimum and a maximum.
+
+Hand runs used a scratch copy of the deck with ``.lib .../sky130.lib.spice SECTION``, the netlisted schematic and the standard-cell SPICE included, ``.temp`` and ``.param vdd``. Passive corners were made as signoff makes them, by putting the high or low capacitor and resistor files into the process section. Mismatch runs used the ``tt_mm`` section with ``.option seed=N``. The finer steps above came from ``.param dstart=-2m dend=2m``, and the falling ramp from ``.param dstart=2m dend=-2m``.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Several faults were found and fixed during design.
+
+1. With the SR latch driven straight from outm and outp, the trip point was +2.5 mV on a rising ramp and -3.5 mV on a falling one. The NAND gate that holds q at 0 has its nfet stack conducting, so it loads outm more than outp loads the other gate, and the comparator favours the decision it last made. Inverters before the SR latch fixed it, since both of them present the same load in every state.
+2. With symmetric inverters (threshold near 0.9 V), the common-mode dip of the outputs at 2 mV overdrive tripped both sides at once, q glitched to 1.5 V, and the bench read the glitch as the flip (-2.25 mV). The inverters were skewed to a low and then a high threshold, which removed the glitch at all five corners with the inputs held within 0.3 mV of the trip point. The bench now samples the decision at the end of each evaluation rather than at the first crossing of q.
+3. With a 12/2 um pair the decision took 3.0 ns at ss_cold. The same area at L = 1 um decides in 1.9 ns.
+4. A 24 um^2 pair gave 2.1 mV sigma over twelve seeds, more than the Pelgrom estimate of 1.62 mV and too close to the budget. The pair was enlarged to 30 um^2, which raised the kick from 12 mV to 15 mV of common mode at tt.
+5. ngspice's linearize misread the sample that falls exactly on a clock breakpoint (1.10116 V against 1.1015 V beside it), which gave offsets off the ramp grid. The deck now averages the tap difference 9 ns either side of the midpoint.
+6. In a ``let`` line ngspice takes ``>`` as output redirection, so comparisons use ``gt``. A failed ``meas`` keeps its last value, so the deck clears the vectors with ``unlet`` before each measurement and a failure stops the run with an error.
+
 Design failures
 ---------------
 

@@ -146,3 +146,4 @@ C {capa.sym} -200 600 0 0 {name=CW m=1 value=20f footprint=1206 device="ceramic 
 C {lab_pin.sym} -200 570 2 0 {name=l80 sig_type=std_logic lab=rep}
 C {lab_pin.sym} -200 630 2 0 {name=l81 sig_type=std_logic lab=vss}
 T {wire load} -160 590 0 0 0.3 0.3 {}
+T {drawn by xschem/draw/term.py} -500 -500 0 0 0.4 0.4 {}

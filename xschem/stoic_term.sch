@@ -261,3 +261,4 @@ C {capa.sym} -200 600 0 0 {name=CWN m=1 value=15f footprint=1206 device="ceramic
 C {lab_pin.sym} -200 570 2 0 {name=l151 sig_type=std_logic lab=tn}
 C {lab_pin.sym} -200 630 2 0 {name=l152 sig_type=std_logic lab=vss}
 T {wire load} -160 590 0 0 0.3 0.3 {}
+T {drawn by xschem/draw/term.py} -500 -500 0 0 0.4 0.4 {}

@@ -61,14 +61,15 @@ end
 
 * offset: the tap difference halfway between the last 0 and the first 1
 * sampled 9 ns either side, since linearize misreads points on a breakpoint
-let before = floor((20n*flip - 9n)/step + 0.5)
-let after = floor((20n*flip + 9n)/step + 0.5)
-let middle = 0.5*(v(tapp)[before] - v(tapn)[before] + v(tapp)[after] - v(tapn)[after])
+let early = floor((20n*flip - 9n)/step + 0.5)
+let late = floor((20n*flip + 9n)/step + 0.5)
+let middle = 0.5*(v(tapp)[early] - v(tapn)[early] + v(tapp)[late] - v(tapn)[late])
 let offset_mv = floor(1e6*middle + 0.5)/1000
 echo "offset_mv = $&offset_mv"
 echo "decision_changes = $&changes"
 
-* decision time: alternate 1 mV either side of the offset
+* decision time: alternate 1 mV either side of the offset, to 10% of the rail
+* unlet first, because a failed meas would leave the last cycle's value
 let centre = offset_mv/1000
 alterparam dstart = $&centre
 alterparam dend = $&centre
@@ -77,12 +78,12 @@ alterparam cycles = 6
 reset
 run
 let half = 0.5*v(vdd)[0]
-let high = 0.9*v(vdd)[0]
 let low = 0.1*v(vdd)[0]
 let worst = 0
 let k = 1
 while k < 6
   let edge = k + 1
+  unlet tclock tsettle
   meas tran tclock when v(clk)=$&half rise=$&edge
   let stop = tclock + 10n
   if k % 2

@@ -12,4 +12,4 @@ s.mos(200, 200, "nfet_01v8", "MT", 80, 0.5, 40, "tail", "ibias", "vss", "vss", "
 s.mos(-200, 200, "nfet_01v8", "MB", 4, 0.5, 2, "ibias", "ibias", "vss", "vss", "100 uA bench current")
 s.cap(600, -100, "CWP", "20f", "outp", "vss", "wire load")
 s.cap(700, -100, "CWN", "20f", "outn", "vss", "wire load")
-s.save(sys.argv[1])
+s.save(sys.argv[1], "cml.py")

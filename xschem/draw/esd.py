@@ -8,4 +8,4 @@ s.mos(0, 0, "nfet_01v8", "MN", 360, 0.18, 36, "io", "vss", "vss", "vss",
 s.mos(0, 200, "pfet_01v8", "MP", 360, 0.18, 36, "io", "vdd", "vdd", "vdd",
       "gate-tied, drain diode to vdd carries the positive zap")
 s.cap(400, 100, "CW", "10f", "io", "vss", "wire load, pad to clamps")
-s.save(sys.argv[1])
+s.save(sys.argv[1], "esd.py")

@@ -1,4 +1,4 @@
-"""Scratch helper that writes xschem schematic text (devices with net labels on their pins)."""
+"""xschem schematic text: devices with net labels on their pins."""
 PR = "sky130_fd_pr/"
 HDR = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
@@ -62,5 +62,6 @@ class Sch:
             self.lines.append(f"C {{{kind}.sym}} {x} {y + 20 * k} 0 0 {{name=p{k + 1} lab={net}}}")
     def raw(self, line):
         self.lines.append(line)
-    def save(self, path):
+    def save(self, path, script):
+        self.text(-500, -500, f"drawn by xschem/draw/{script}", 0.4)
         open(path, "w").write("\n".join(self.lines) + "\n")

@@ -52,4 +52,4 @@ else:
     slice_devices(s, 0, "rep", "", 1, None, replica=True, rx_l=sys.argv[3])
     s.mim(-300, 600, "CR", 22, 22, "rep", "vss", "1 pF: stands for the ext pin")
     s.cap(-200, 600, "CW", "20f", "rep", "vss", "wire load")
-s.save(sys.argv[1])
+s.save(sys.argv[1], "term.py")
