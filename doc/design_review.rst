@@ -43,7 +43,9 @@ figures are from the schematic with estimated wire loads, made by
        differential error across the capacitor corners.
      - medium
      - About 2 pF of MIM on both comparator inputs and 1 pF more on rep.
-     - The comp_offset design bench, with both input capacitances as drawn.
+     - The comp_offset design bench, with both input capacitances as drawn:
+       offset sigma 1.6 mV over 30 mismatch samples at tt (``signoff sim``
+       with ``--samples 30``), and -0.45 to +0.25 mV at the MIM corners.
    * - R4
      - With a fixed tail current the gain follows the load poly, so its floor
        is at ff_hot, not ss_hot.
@@ -79,7 +81,8 @@ figures are from the schematic with estimated wire loads, made by
      - medium
      - Calibration and data share one adaptive transient with a 5 ps
        ceiling, and CI's wall time is recorded.
-     - Receiver run time at ss_cold and CI's wall time in the README.
+     - One receiver run at ss_cold took 65 s (``signoff sim``); CI's wall
+       time is in the README.
    * - S1
      - If cmp_en were high in reset, the comparator would evaluate with the
        calibration current still off and hold that result, and the first

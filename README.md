@@ -39,8 +39,12 @@ passives high) and ff_cold and ff_hot (1.98 V, -40 and 125 C, passives low).
 | Eye, PRBS7 at 6 Gb/s, 200 mVppd at the pad | at least 150 mV | 235 mV | ff_hot | 298 mV |
 | Bit errors, PRBS7 at 6 Gb/s | 0 | 0 | every corner | 0 |
 | Supply current, calibration idle | at most 2.5 mA at tt | | | 1.89 mA |
-| Eye at 8 Gb/s (stretch) | at least 150 mV | 221 mV | ff_hot | |
+| Eye at 8 Gb/s (stretch) | at least 150 mV | 221 mV | ff_hot | 281 mV |
 | Sdd11 (stretch) | at most -15 dB | -16.3 dB | ff_cold | |
+
+![Eye at the gain-stage output, tt, PRBS7 at 6 Gb/s](doc/eye_tt.png)
+
+The eye above is the receiver bench at tt from the same run (schematic).
 
 The model, the trim logic's flow and the layouts are not built yet, so their
 rows are open. `signoff/pending` lists every open row and part with its
@@ -69,8 +73,8 @@ plot to build/eye_tt.png:
 termination and comparator.
 
 CI installs its packages with `.ci/run` and runs `make test`. The whole of
-`signoff run` took 2.6 minutes of wall time on 8 cores. One receiver run at
-ss_cold takes about 70 s on one core.
+`signoff run` took 3.0 minutes of wall time on 8 cores. One receiver run at
+ss_cold took 65 s on one core (`signoff sim`).
 
 ## Layout of the repository
 
