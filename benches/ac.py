@@ -63,24 +63,21 @@ xload outp outn loadp loadn ibias_load vload 0 stoic_cml
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 40 10meg 30g
-let vp1 = v(padp)
-let vn1 = v(padn)
-let ip1 = i(vi1)
-let in1 = i(vi2)
-let vo1 = v(outp) - v(outn)
-wrdata port1.txt vp1 vn1 ip1 in1 vo1
-alter vs1 acmag = 0
-alter vs2 acmag = 1
-ac dec 40 10meg 30g
-let vp2 = v(padp)
-let vn2 = v(padn)
-let ip2 = i(vi1)
-let in2 = i(vi2)
-let vo2 = v(outp) - v(outn)
-wrdata port2.txt vp2 vn2 ip2 in2 vo2
-.endc
+{runs}.endc
 .end
+"""
+
+# one .ac run with port k driven and the other held by its source
+PORT_RUN = """\
+alter vs{k} acmag = 1
+alter vs{other} acmag = 0
+ac dec 40 10meg 30g
+let vp{k} = v(padp)
+let vn{k} = v(padn)
+let ip{k} = i(vi1)
+let in{k} = i(vi2)
+let vo{k} = v(outp) - v(outn)
+wrdata port{k}.txt vp{k} vn{k} ip{k} in{k} vo{k}
 """
 
 
@@ -116,7 +113,8 @@ def main():
         raise SystemExit("the power-up search did not finish")
 
     levels = [f"vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5)]
-    ngspice(PORTS.format(code_sources="\n".join(levels), **names), folder, "ports")
+    runs = "".join(PORT_RUN.format(k=k, other=3 - k) for k in (1, 2))
+    ngspice(PORTS.format(code_sources="\n".join(levels), runs=runs, **names), folder, "ports")
 
     freq, first = sparams.read_wrdata(folder / "port1.txt", 5)
     _, second = sparams.read_wrdata(folder / "port2.txt", 5)

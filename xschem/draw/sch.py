@@ -26,37 +26,34 @@ class Sch:
         self.lab(x + 20, y, b, 2)
         if note:
             self.text(x + 60, y - 10, note)
+    def two_pin(self, x, y, symbol, props, top, bottom, note=None):
+        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{props}}}")
+        self.lab(x, y - 30, top, 2)
+        self.lab(x, y + 30, bottom, 2)
+        if note:
+            self.text(x + 40, y - 10, note)
+
     def res(self, x, y, width, name, L, p, m, sub, note=None, mult=1):
-        self.lines.append(f"C {{{PR}res_high_po_{width}.sym}} {x} {y} 0 0 {{name={name} L={L} model=res_high_po_{width} spiceprefix=X mult={mult}}}")
+        props = f"name={name} L={L} model=res_high_po_{width} spiceprefix=X mult={mult}"
+        self.lines.append(f"C {{{PR}res_high_po_{width}.sym}} {x} {y} 0 0 {{{props}}}")
         self.lab(x, y - 30, p, 2)
         self.lab(x, y + 30, m, 2)
         self.lab(x - 20, y, sub)
         if note:
             self.text(x + 40, y - 10, note)
+
     def mim(self, x, y, name, W, L, top, bot, note=None, mf=1):
-        self.lines.append(f"C {{{PR}cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={W} L={L} MF={mf} spiceprefix=X}}")
-        self.lab(x, y - 30, top, 2)
-        self.lab(x, y + 30, bot, 2)
-        if note:
-            self.text(x + 40, y - 10, note)
+        self.two_pin(x, y, f"{PR}cap_mim_m3_1.sym", f"name={name} model=cap_mim_m3_1 W={W} L={L} MF={mf} spiceprefix=X", top, bot, note)
+
     def cap(self, x, y, name, value, p, m, note=None):
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value} footprint=1206 device=\"ceramic capacitor\"}}")
-        self.lab(x, y - 30, p, 2)
-        self.lab(x, y + 30, m, 2)
-        if note:
-            self.text(x + 40, y - 10, note)
+        self.two_pin(x, y, "capa.sym", f'name={name} m=1 value={value} footprint=1206 device="ceramic capacitor"', p, m, note)
+
     def res_ideal(self, x, y, name, value, p, m, note=None):
-        self.lines.append(f"C {{res.sym}} {x} {y} 0 0 {{name={name} value={value} footprint=1206 device=resistor m=1}}")
-        self.lab(x, y - 30, p, 2)
-        self.lab(x, y + 30, m, 2)
-        if note:
-            self.text(x + 40, y - 10, note)
+        self.two_pin(x, y, "res.sym", f"name={name} value={value} footprint=1206 device=resistor m=1", p, m, note)
+
     def ind(self, x, y, name, value, p, m, note=None):
-        self.lines.append(f"C {{ind.sym}} {x} {y} 0 0 {{name={name} m=1 value={value} footprint=1206 device=inductor}}")
-        self.lab(x, y - 30, p, 2)
-        self.lab(x, y + 30, m, 2)
-        if note:
-            self.text(x + 40, y - 10, note)
+        self.two_pin(x, y, "ind.sym", f"name={name} m=1 value={value} footprint=1206 device=inductor", p, m, note)
+
     def pins(self, x, y, ports):
         for k, (kind, net) in enumerate(ports):
             self.lines.append(f"C {{{kind}.sym}} {x} {y + 20 * k} 0 0 {{name=p{k + 1} lab={net}}}")

@@ -72,8 +72,9 @@ plot to build/eye_tt.png:
 `make blocks` runs the design benches of the clamps, gain stage,
 termination and comparator.
 
-CI installs its packages with `.ci/run` and runs `make test`. The whole of
-`signoff run` took 3.0 minutes of wall time on 8 cores. One receiver run at
+CI installs its packages with `.ci/run` and runs `make test`. On a clean
+clone with 8 cores, `.ci/run` took 197 s of wall time, of which `signoff run`
+was about 3 minutes. One receiver run at
 ss_cold took 65 s on one core (`signoff sim`).
 
 ## Layout of the repository
