@@ -19,7 +19,7 @@ include rtl/cosim.mk
 
 test: all
 	python3 -m pytest -q tests
-	signoff run signoff/stoic.toml
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
