@@ -89,6 +89,13 @@ so the differential termination at code 0 is 77 ohm at 5 GHz against 140 ohm
 at DC. The search lands near code 8 at ff_cold, where this matters most, and
 Sdd11 there is -16.3 dB.
 
+Ports added to the plan
+~~~~~~~~~~~~~~~~~~~~~~~
+
+stoic_term and stoic_replica have a vss port for the substrate terminal of
+their poly resistors. stoic_rx brings tp and tn out, so that the trim bench
+measures the termination at its own terminals rather than through the coils.
+
 Gain stage
 ----------
 
