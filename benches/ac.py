@@ -35,15 +35,10 @@ PORTS = """\
 .include {header}
 .include {netlist}
 .include {rx}
+.include {fixture}
 .param vload={vload}
-vdd vdd 0 {{vdd}}
-vtap vtap_src 0 1.1
-rtap vtap_src vtap 0.5
-ibias vdd ibias 100u
-vload vload 0 {{vload}}
-ibias_load vload ibias_load 100u
-rext vtap ext 400
-vclk cal_clk 0 0
+
+* comparator idle: cal_clk and the calibration currents sit at their t = 0 levels
 vcmp_en cmp_en 0 0
 {code_sources}
 

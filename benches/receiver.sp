@@ -14,7 +14,6 @@ cpadn padn 0 50f
 xdut padp padn outp outn vdd 0 vtap ibias rep ext cal_clk rst_n done code4 code3 code2 code1 code0 tp tn stoic_rx
 xload outp outn loadp loadn ibias_load vload 0 stoic_cml
 
-
 .control
 set wr_singlescale
 set wr_vecnames
