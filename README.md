@@ -73,7 +73,7 @@ plot to build/eye_tt.png:
 termination and comparator.
 
 CI installs its packages with `.ci/run` and runs `make test`. On a clean
-clone with 8 cores, `.ci/run` took 223 s of wall time, of which `signoff run`
+clone with 8 cores, `.ci/run` took 207 s of wall time, of which `signoff run`
 was about 3 minutes. One receiver run at
 ss_cold took 65 s on one core (`signoff sim`).
 
