@@ -125,11 +125,18 @@ module stoic_sar_tb;
     check_outputs(5'b10000, 1'b0, 1'b1, {name, ", arming edge"});
     fall();
 
+    // each later trial: a settling cycle with the comparator idle, then its decision
     for (int b = 4; b >= 0; b--) begin
       rise();
-      check_outputs(expected_after(t, b), b == 0, b != 0,
+      check_outputs(expected_after(t, b), b == 0, 1'b0,
                     $sformatf("%s, decision on bit %0d", name, b));
       fall();
+      if (b > 0) begin
+        rise();
+        check_outputs(expected_after(t, b), 1'b0, 1'b1,
+                      $sformatf("%s, settling before bit %0d", name, b - 1));
+        fall();
+      end
     end
 
     for (int i = 0; i < HOLD_CYCLES; i++) begin
@@ -163,7 +170,7 @@ module stoic_sar_tb;
     end
 
     // reset in the middle of a search, with clk high and with clk low
-    for (int edges = 1; edges <= 5; edges++) begin
+    for (int edges = 1; edges <= 10; edges++) begin
       for (int high = 0; high < 2; high++) begin
         assert_reset();
         target = 21;
