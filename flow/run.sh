@@ -11,4 +11,5 @@ rm -rf "$work"/{logs,objects,reports,results}
 (cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2) \
     >"$work/flow.log" 2>&1 || { tail -n 30 "$work/flow.log" >&2; echo "flow failed, see $work/flow.log" >&2; exit 1; }
 
-python3 -m stoic.flow "$work/logs/sky130hd/stoic_sar/base"
+python3 -m stoic.flow "$work/logs/sky130hd/stoic_sar/base" \
+    --arrivals "$work/reports/sky130hd/stoic_sar/base/6_output_arrival.rpt"

@@ -36,7 +36,9 @@ xcore padp padn outp outn vdd vss vtap ibias rep ext cal_clk cmp_en cmp code4 co
 
 * trim search
 * bridge thresholds sit inside the 1.62 V rail; every delay is set, since XSPICE defaults to 1 ns
-.model sar d_cosim(simulation="$ROOT/build/cosim/stoic_sar_cosim.so" delay=100p)
+* the search's outputs arrive as late as the routed logic's at every corner: 2.265 ns
+* after the clock edge at the slow corner, the flow bench's output_delay_ns
+.model sar d_cosim(simulation="$ROOT/build/cosim/stoic_sar_cosim.so" delay=2.27n)
 .model to_logic adc_bridge(in_low=0.6 in_high=1.0 rise_delay=20p fall_delay=20p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
 abridge_in [cmp rst_n cal_clk] [cmp_d rst_n_d clk_d] to_logic

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from stoic.flow import read_figures
+from stoic.flow import read_figures, read_output_delay
 
 REPORT = {"finish__timing__setup__ws": 7.8125, "finish__timing__hold__ws": 0.2875,
           "finish__timing__setup__tns": 0.0}
@@ -73,3 +73,45 @@ def test_command_fails_without_figures(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "5_2_route.json" in result.stderr
+
+
+ARRIVALS = """
+outputs at slow
+max_delay/setup group cal_clk
+
+                                      Required    Actual
+Endpoint                                 Delay     Delay     Slack
+------------------------------------------------------------------
+code[4] (output)                        3.0000    2.3345    0.6655 (MET)
+
+outputs at fast
+max_delay/setup group cal_clk
+
+                                      Required    Actual
+Endpoint                                 Delay     Delay     Slack
+------------------------------------------------------------------
+code[4] (output)                        3.0000    0.6672    2.3328 (MET)
+"""
+
+
+def test_output_delay_worst_corner(tmp_path):
+    path = tmp_path / "arrivals.rpt"
+    path.write_text(ARRIVALS)
+    assert read_output_delay(path) == 2.3345
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no corner"),
+    (ARRIVALS.replace("code[4] (output)                        3.0000    0.6672", "code[4] (output)   3.0000 late"), "no output endpoint at fast"),
+    (ARRIVALS + "\noutputs at slow\n", "twice"),
+])
+def test_output_delay_garbled(tmp_path, text, message):
+    path = tmp_path / "arrivals.rpt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        read_output_delay(path)
+
+
+def test_output_delay_missing_report(tmp_path):
+    with pytest.raises(ValueError, match="arrivals.rpt"):
+        read_output_delay(tmp_path / "arrivals.rpt")
