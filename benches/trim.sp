@@ -14,12 +14,26 @@ itest tn tp 100u
 xdut padp padn outp outn vdd 0 vtap ibias rep ext cal_clk rst_n done code4 code3 code2 code1 code0 tp tn stoic_rx
 xload outp outn loadp loadn ibias_load vload 0 stoic_cml
 
-.tran 50p 200n
+.tran 50p 280n
 .meas tran untrimmed_ohm find par('(v(tp)-v(tn))/100u') at=48n
-.meas tran term_ohm find par('(v(tp)-v(tn))/100u') at=195n
-.meas tran code find par('(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4))/v(vdd)') at=195n
-.meas tran done_level find par('v(done)/v(vdd)') at=195n
-.meas tran replica_ohm find par('(v(vtap)-v(rep))/1m') at=195n
+.meas tran term_ohm find par('(v(tp)-v(tn))/100u') at=275n
+.meas tran code find par('(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4))/v(vdd)') at=275n
+.meas tran done_level find par('v(done)/v(vdd)') at=275n
+* comparator input at each decision against its value 9.9 ns later, just before
+* the comparator resets. The clock's kicks move ext and rep alike, so the
+* difference is what the decision sees.
+.meas tran input_at4 find par('v(rep)-v(ext)') at=70n
+.meas tran input_end4 find par('v(rep)-v(ext)') at=79.9n
+.meas tran input_at3 find par('v(rep)-v(ext)') at=110n
+.meas tran input_end3 find par('v(rep)-v(ext)') at=119.9n
+.meas tran input_at2 find par('v(rep)-v(ext)') at=150n
+.meas tran input_end2 find par('v(rep)-v(ext)') at=159.9n
+.meas tran input_at1 find par('v(rep)-v(ext)') at=190n
+.meas tran input_end1 find par('v(rep)-v(ext)') at=199.9n
+.meas tran input_at0 find par('v(rep)-v(ext)') at=230n
+.meas tran input_end0 find par('v(rep)-v(ext)') at=239.9n
+.meas tran settle_mv param='1000*max(max(max(abs(input_at4-input_end4), abs(input_at3-input_end3)), max(abs(input_at2-input_end2), abs(input_at1-input_end1))), abs(input_at0-input_end0))'
+.meas tran replica_ohm find par('(v(vtap)-v(rep))/1m') at=275n
 .meas tran replica_error_pct param='100*(replica_ohm/(4*term_ohm)-1)'
 
 * search waveforms for the datasheet. The block ends in quit, because batch
