@@ -59,7 +59,7 @@ load stoic_term
 set unit_cell [res_cell 4.4 17]
 set fixed_cell [res_cell 4.93 4]
 set fifth_cell [res_cell 4.93 1]
-set replica_cell [res_cell 5.3 1]
+set replica_cell [res_cell 5.0 1]
 
 # switches from left: bit, fingers, finger width, ring half width, centre in the column
 set switches {}
@@ -73,7 +73,7 @@ foreach {bit fingers width} {0 2 20 1 2 40 2 4 40 3 8 40 4 16 40} {
 # resistor rows share their ring bottom; unit bars from the left, then the fifth bar, then four
 set unit_half 4.93
 set fixed_half 5.195
-set replica_half 5.38
+set replica_half 5.23
 set unit_x 10.355
 set fifth_x 22.105
 set fixed_x 26.25

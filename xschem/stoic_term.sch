@@ -268,11 +268,11 @@ C {lab_pin.sym} 4000 -30 2 0 {name=l1 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 4000 30 2 0 {name=l2 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 3980 0 0 0 {name=l3 sig_type=std_logic lab=vss}
 T {fixed branch, four of the leg's five units} 4040 -10 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 4120 0 0 0 {name=RRX L=5.3 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 4120 0 0 0 {name=RRX L=5.0 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 4120 -30 2 0 {name=l4 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 4120 30 2 0 {name=l5 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 4100 0 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {fifth unit: half an LSB weaker, less the mean switch error; a step this small has no series-parallel form in 4.4 um units} 4160 -10 0 0 0.3 0.3 {}
+T {fifth unit: half an LSB weaker, less 0.8% that centres the replica switch error over corners and supplies; a step this small has no series-parallel form in 4.4 um units} 4160 -10 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 4000 200 0 0 {name=RR0A L=4.4 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 4000 170 2 0 {name=l7 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 4000 230 2 0 {name=l8 sig_type=std_logic lab=rm00}
