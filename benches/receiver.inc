@@ -2,7 +2,9 @@
 .include rx_bench.inc
 .param vdd=1.8 vload=1.8
 
-* pad drive, 400 mVppd open circuit
+* pad drive, 387 mVppd open circuit
+* The input is about 107 ohm at DC with the coils' series resistance, so the
+* pads settle at 200 mVppd in PRBS7's longest runs.
 rsrcp srcp padp 50
 rsrcn srcn padn 50
 cpadp padp 0 50f
@@ -23,15 +25,16 @@ let last = stop - 0.5n
 let vdiff = v(outp) - v(outn)
 let vpad = v(padp) - v(padn)
 wrdata eye.txt vdiff
-meas tran c0 find v(code0) at=168n
-meas tran c1 find v(code1) at=168n
-meas tran c2 find v(code2) at=168n
-meas tran c3 find v(code3) at=168n
-meas tran c4 find v(code4) at=168n
-meas tran done_at find v(done) at=168n
-meas tran supply avg i(vdd) from=165n to=$&last
-meas tran pad_pp pp vpad from=172n to=$&last
-meas tran rail find v(vdd) at=168n
+wrdata pad.txt vpad
+meas tran c0 find v(code0) at=248n
+meas tran c1 find v(code1) at=248n
+meas tran c2 find v(code2) at=248n
+meas tran c3 find v(code3) at=248n
+meas tran c4 find v(code4) at=248n
+meas tran done_at find v(done) at=248n
+meas tran supply avg i(vdd) from=245n to=$&last
+meas tran pad_pp pp vpad from=252n to=$&last
+meas tran rail find v(vdd) at=248n
 let code = (c0 + 2*c1 + 4*c2 + 8*c3 + 16*c4)/rail
 let idd_ma = -1000*supply
 let done_level = done_at/rail

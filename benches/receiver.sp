@@ -1,6 +1,6 @@
 STOIC receiver: power-up trim, then PRBS7 at 6 Gb/s through the whole input
 
 .include ../build/prbs7_6g.inc
-.csparam stop=215.5n
+.csparam stop=295.5n
 .include receiver.inc
 .end

@@ -1,6 +1,6 @@
 STOIC receiver: power-up trim, then PRBS7 at 8 Gb/s through the whole input
 
 .include ../build/prbs7_8g.inc
-.csparam stop=204.5n
+.csparam stop=284.5n
 .include receiver.inc
 .end

@@ -228,7 +228,7 @@ def read_trim(folder, corner):
 
 def plot_trim(data, corner, text, out):
     time = data[:, 0] * 1e9
-    window = (time >= 40) & (time <= 200)
+    window = (time >= 40) & (time <= 280)
 
     fig, (code, axes) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0), dpi=100,
                                      gridspec_kw={"height_ratios": [1, 2]})
@@ -241,7 +241,7 @@ def plot_trim(data, corner, text, out):
 
     axes.plot(time[window], data[window, 2], color="tab:blue", label="v(ext)")
     axes.plot(time[window], data[window, 3], color="tab:orange", label="v(rep)")
-    axes.set_xlim(40, 200)
+    axes.set_xlim(40, 280)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("voltage (V)")
     axes.legend(fontsize=8, loc="upper right")

@@ -59,6 +59,32 @@ def centre(t, v, bits, rate, start, skip, delay):
     return samples[sent].min() - samples[~sent].max(), delay_centre
 
 
+def settled(t, v, bits, rate, start, skip):
+    """Settled swing at the ends of the longest runs of ones and of zeros.
+
+    Each run of the longest length for its polarity, after the skipped bits,
+    is sampled 0.02 UI before the bit edge that ends it. The result is the mean
+    of the ones' samples less the mean of the zeros'.
+    """
+    t, v, sent, times, unit = _prepare(t, v, bits, rate, start, skip)
+    edges = np.flatnonzero(np.diff(sent.astype(int))) + 1
+    starts = np.concatenate(([0], edges))
+    ends = np.concatenate((edges, [len(sent)]))
+    # the last run may be cut short by the end of the bits, so it is left out
+    starts, ends = starts[:-1], ends[:-1]
+    levels = []
+    for polarity in (True, False):
+        runs = [(a, b) for a, b in zip(starts, ends) if sent[a] == polarity]
+        if not runs:
+            raise ValueError("the measured bits need a whole run of ones and of zeros")
+        longest = max(b - a for a, b in runs)
+        moments = np.array([times[0] + b * unit - 0.02 * unit for a, b in runs if b - a == longest])
+        if t[-1] < moments[-1]:
+            raise ValueError(f"waveform ends at {t[-1]:.4g} s, before the longest run's end at {moments[-1]:.4g} s")
+        levels.append(np.interp(moments, t, v).mean())
+    return levels[0] - levels[1]
+
+
 def _prepare(t, v, bits, rate, start, skip):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -109,6 +135,7 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, required=True)
     parser.add_argument("--skip", type=int, required=True)
     parser.add_argument("--plot", help="PNG eye diagram")
+    parser.add_argument("--pad", help="wrdata file of time and the differential pad voltage")
     args = parser.parse_args(argv)
 
     try:
@@ -117,6 +144,9 @@ def main(argv=None):
         bits = prbs7(args.bits)
         eye, errors, delay = measure(t, v, bits, args.rate, args.start, args.skip)
         eye_centre, _ = centre(t, v, bits, args.rate, args.start, args.skip, delay)
+        if args.pad:
+            _, pad = read_table(args.pad, "time", 2)
+            pad_settled = settled(pad[:, 0], pad[:, 1], bits, args.rate, args.start, args.skip)
     except (OSError, ValueError) as error:
         sys.exit(f"stoic.eye: {error}")
     if args.plot:
@@ -124,6 +154,8 @@ def main(argv=None):
     print(f"eye_mv = {eye * 1e3:.2f}")
     print(f"eye_centre_mv = {eye_centre * 1e3:.2f}")
     print(f"bit_errors = {errors}")
+    if args.pad:
+        print(f"pad_settled_mv = {pad_settled * 1e3:.2f}")
 
 
 if __name__ == "__main__":

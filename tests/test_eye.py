@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stoic.eye import centre, measure
+from stoic.eye import centre, measure, settled
 from stoic.prbs import prbs7
 
 RATE = 6e9
@@ -252,3 +252,47 @@ def test_ngspice_round_trip(tmp_path):
     eye_mv, errors = read_figures(run_cli(tmp_path / "out.txt"))
     assert errors == 0
     assert 300 < eye_mv < 400
+
+
+def test_settled_swing_of_a_slow_pad():
+    # a 0.1 UI time constant has settled by the end of a 6-bit run
+    bits = prbs7(COUNT)
+    t, v, ends = low_pass(bits, amplitude=0.1, latency=0.0, tau=0.1 * UNIT)
+    assert settled(t, v, bits, RATE, START, SKIP) == pytest.approx(0.2, rel=1e-4)
+
+
+def test_settled_swing_sees_a_run_too_short_to_settle():
+    # with a 2 UI time constant a 7-bit run of ones ends about 3% short
+    bits = prbs7(COUNT)
+    t, v, ends = low_pass(bits, amplitude=0.1, latency=0.0, tau=2 * UNIT)
+    swing = settled(t, v, bits, RATE, START, SKIP)
+    assert 0.15 < swing < 0.199
+
+
+def test_settled_swing_needs_whole_runs():
+    bits = np.array([1] * 20 + [0] * 20)
+    t = np.linspace(0, START + 45 * UNIT, 2000)
+    v = np.zeros_like(t)
+    with pytest.raises(ValueError, match="whole run"):
+        settled(t, v, bits, RATE, START, 0)
+
+
+def test_cli_pad(tmp_path):
+    bits = prbs7(COUNT)
+    t, v, ends = low_pass(bits)
+    write_wrdata(tmp_path / "eye.txt", t, v)
+    tp, vp, _ = low_pass(bits, amplitude=0.1, latency=0.0, tau=0.1 * UNIT)
+    write_wrdata(tmp_path / "pad.txt", tp, vp)
+    result = run_cli(tmp_path / "eye.txt", "--pad", str(tmp_path / "pad.txt"))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == "pad_settled_mv = 200.00"
+
+
+def test_cli_pad_missing(tmp_path):
+    bits = prbs7(COUNT)
+    t, v, ends = low_pass(bits)
+    write_wrdata(tmp_path / "eye.txt", t, v)
+    result = run_cli(tmp_path / "eye.txt", "--pad", str(tmp_path / "pad.txt"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "pad.txt" in result.stderr
