@@ -8,12 +8,12 @@ vdd vdd 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 10n 30p 30p 9.97n 20n)
 rclk clk_source clk 50
 cclk clk 0 10f
-vrst rst_source 0 pwl(0 0 45n 0 45.03n {vdd} 205n {vdd} 205.03n 0 245n 0 245.03n {vdd})
+vrst rst_source 0 pwl(0 0 45n 0 45.03n {vdd} 245n {vdd} 245.03n 0 285n 0 285.03n {vdd})
 rrst rst_source rst_n 50
 crst rst_n 0 10f
 
 * target plus half an lsb, 9 for the first search and 22 for the second
-vtarget target 0 pwl(0 9.5 220n 9.5 220.03n 22.5)
+vtarget target 0 pwl(0 9.5 260n 9.5 260.03n 22.5)
 
 * bridges and gates
 .model to_logic adc_bridge(in_low=0.6 in_high=1.2 rise_delay=20p fall_delay=20p)
@@ -38,13 +38,13 @@ acomparator keep_d comparator_clock_d null null cmp_d null latch
 
 .control
 set num_threads=1
-tran 100p 410n
+tran 100p 490n
 
-meas tran supply find v(vdd) at=200n
-meas tran code_at_first find v(code_value) at=200n
-meas tran done_at_first find v(done) at=200n
-meas tran code_at_end find v(code_value) at=400n
-meas tran done_at_end find v(done) at=400n
+meas tran supply find v(vdd) at=240n
+meas tran code_at_first find v(code_value) at=240n
+meas tran done_at_first find v(done) at=240n
+meas tran code_at_end find v(code_value) at=480n
+meas tran done_at_end find v(done) at=480n
 
 let first_code = floor(code_at_first + 0.5)
 let first_done = floor(done_at_first/supply + 0.5)
