@@ -63,6 +63,7 @@ while k < count
 end
 if flip = 0
   echo "error: the decision never flips within the ramp"
+  quit 1
 end
 
 * offset: the tap difference halfway between the last 0 and the first 1
@@ -75,7 +76,7 @@ echo "offset_mv = $&offset_mv"
 echo "decision_changes = $&changes"
 
 * decision time: alternate 1 mV either side of the offset, to 10% of the rail
-* unlet first, because a failed meas would leave the last cycle's value
+* each meas starts from a time of -1, which a failed meas leaves in place, so the run stops there
 let centre = offset_mv/1000
 alterparam dstart = $&centre
 alterparam dend = $&centre
@@ -89,13 +90,22 @@ let worst = 0
 let k = 1
 while k < 6
   let edge = k + 1
-  unlet tclock tsettle
+  let tclock = -1
   meas tran tclock when v(clk)=$&half rise=$&edge
+  if tclock lt 0
+    echo "error: no clock edge $&edge"
+    quit 1
+  end
   let stop = tclock + 10n
+  let tsettle = -1
   if k % 2
     meas tran tsettle when v(qb)=$&low cross=last from=$&tclock to=$&stop
   else
     meas tran tsettle when v(q)=$&low cross=last from=$&tclock to=$&stop
+  end
+  if tsettle lt tclock
+    echo "error: no decision within 10 ns of clock edge $&edge"
+    quit 1
   end
   let delay = tsettle - tclock
   if delay gt worst
