@@ -103,22 +103,35 @@ def read_ports(folder):
     return freq, first, second
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def deck_names(folder):
+    """Files and values that SEARCH and PORTS take, with stoic_rx copied into the run folder."""
     rx = (ROOT / "spice/stoic_rx.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "stoic_rx.spice").write_text(rx)
-    names = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-             "rx": folder / "stoic_rx.spice", "fixture": ROOT / "benches/rx_bench.inc",
-             "vload": os.environ["SIGNOFF_VLOAD"]}
+    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+            "rx": folder / "stoic_rx.spice", "fixture": ROOT / "benches/rx_bench.inc",
+            "vload": os.environ["SIGNOFF_VLOAD"]}
 
+
+def power_up_code(folder, names):
     searched = ngspice(SEARCH.format(**names), folder, "search")
     code = round(measure(searched, "code"))
     if measure(searched, "done_level") < 0.9 or not 0 <= code <= 31:
         raise SystemExit("the power-up search did not finish")
+    return code
 
-    levels = [f"vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5)]
+
+def code_sources(code):
+    """Sources that hold the code pins at a fixed code, for PORTS."""
+    return "\n".join(f"vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    names = deck_names(folder)
+    code = power_up_code(folder, names)
+
     runs = "".join(PORT_RUN.format(k=k, other=3 - k) for k in (1, 2))
-    ngspice(PORTS.format(code_sources="\n".join(levels), runs=runs, **names), folder, "ports")
+    ngspice(PORTS.format(code_sources=code_sources(code), runs=runs, **names), folder, "ports")
 
     freq, first, second = read_ports(folder)
     worst, gain, bandwidth = sparams.pad_figures(freq, first, second)
