@@ -71,7 +71,7 @@ receiver: all
 	@echo "eye plot: build/eye_tt.png"
 
 # block design benches
-BLOCKS := esd_cap cml term_code comp_offset
+BLOCKS := esd_cap cml term_code comp_offset noise
 blocks: all
 	for bench in $(BLOCKS); do signoff sim signoff/stoic.toml $$bench || exit 1; done
 
