@@ -8,8 +8,7 @@ def read_density(path):
 
     The file holds one real vector (set wr_singlescale, set wr_vecnames), such
     as onoise_spectrum under a name given with `let`. A negative density
-    raises ValueError, because the kit can give a device negative thermal
-    noise.
+    raises ValueError.
     """
     _, data = read_table(path, "frequency", 2)
     if np.any(data[:, 1] < 0):
