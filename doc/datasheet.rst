@@ -30,8 +30,8 @@ The cells are stoic_tcoil (coil model and bridge MIM), stoic_esd (clamp
 pair), stoic_term (termination legs and replica slice), stoic_comp
 (StrongARM comparator), stoic_cml (gain stage) and stoic_sar (trim search,
 SystemVerilog). stoic_rx assembles them with sky130_fd_sc_hd gate drivers
-and a nor2b comparator clock. xschem symbols for the leaf cells are in
-xschem/, and the Verilog-A model in model/.
+and a nor2b comparator clock. The views and sizes of every cell are given
+under `Blocks`_.
 
 Pins
 ----
@@ -120,52 +120,128 @@ Operating conditions
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 9 12 9 34
 
    * - Condition
      - Min
      - Typ
      - Max
+     - Notes
    * - Supply vdd (V)
      - 1.62
      - 1.8
      - 1.98
+     -
    * - Temperature (C)
      - -40
      - 27
      - 125
+     -
    * - Centre tap vtap (V)
      -
      - 1.1
      -
+     - tested at 1.1 V only, from 0.5 ohm
    * - Bias current into ibias (uA)
      -
      - 100
+     -
      -
    * - External resistor R_ext (ohm)
      -
      - 400, 1%
      -
-   * - Calibration current on rep and on ext (mA)
+     - returned to the vtap pin at the package
+   * - Calibration current into rep and into ext (mA)
      -
      - 1.0
      -
-   * - cal_clk (MHz)
+     - tested at 1.0 mA only
+   * - Mismatch between the two calibration currents (%)
+     -
+     -
+     - 0.5
+     - moves the trimmed termination one to one
+   * - Voltage at rep and ext while the currents flow (V)
+     - 0.6
+     -
+     - 0.8
+     - compliance of the current sinks
+   * - Calibration currents on before rst_n rises (ns)
+     -
+     - 30
+     -
+     - settled by the rise, 30 ns tested
+   * - cal_clk frequency (MHz)
      -
      - 50
      -
+     - tested and timed at 50 MHz only
+   * - cal_clk duty cycle (%)
+     -
+     - 50
+     -
+     - tested at 50% only
    * - Data rate (Gb/s)
      -
      - 6
+     -
      -
    * - Line swing at the pad (mVppd)
      -
      - 200
      -
+     -
    * - Source impedance (ohm, each side)
      -
      - 50
      -
+     -
+
+vtap, ibias, the calibration currents and cal_clk were simulated at their
+typical values only, so no tolerance is given for them.
+
+The testbenches hold vtap at 1.1 V from a source of 0.5 ohm, which also
+supplies the 2 mA of calibration current during the trim. vtap is the gain
+stage's input common mode, and it sets the overdrive of the termination's
+switches, whose gates are driven to vss, and with it the replica's error.
+It is therefore assumed to be a low-impedance 1.1 V that is steady from
+before the trim onwards and below vdd at all times.
+
+R_ext must be returned to the vtap pin at the package (a Kelvin connection),
+not to the tap's source on the board. The replica returns to the tap inside
+the die, so its 1 mA flows through the pin's resistance while R_ext's
+current does not. The drop is an offset of the trim, 0.5 mV or about 0.1%
+for 0.5 ohm, and it lowers the trimmed termination. The testbenches return
+R_ext to the vtap net at the die, with the source's 0.5 ohm outside both
+returns, so they contain no such offset.
+
+The search balances the replica's drop against R_ext's, each carrying its
+own calibration current. A ratio error between the two currents therefore
+moves the trimmed termination by the same fraction. The termination's error
+budget allots 0.5% of its 6% window (94 to 106 ohm) to this mismatch, so the
+currents must match within 0.5%.
+
+ext sits at vtap less 400 ohm times 1 mA, 0.70 V. rep sits at vtap less the
+replica's drop, which follows the trial code, and both carry the
+comparator's kicks. From the release of rst_n to the end of the search, rep
+ranged from 0.617 V (ss_hot) to 0.775 V (ff_hot, 1.62 V) and ext from 0.683
+to 0.713 V in the trim bench at the five corners and both supply ends
+(``signoff sim signoff/stoic.toml trim --samples 0`` on 2026-12-23, with
+the extracted clamps, array and gain stage). The sinks pull rep and ext
+towards vss and must hold their current and their match from 0.6 to 0.8 V.
+
+The currents must be on and settled when rst_n rises, because the first
+evaluation can follow the release by half a cal_clk period. The testbenches
+switch both on at 20 ns, with a 1 ns edge, and release rst_n at 50 ns. In the
+same trim runs, with ideal current sources, rep came within 0.1 mV of its
+value at the release 19.5 ns after the currents reached 1 mA at the slowest
+corner (ss_hot).
+
+The high half of cal_clk is each trial's settling time and the low half is
+the comparator's evaluation (see `Power-up and trim`_). The trim logic's
+flow is timed at 50 MHz, and every testbench runs cal_clk at 50 MHz with a
+50% duty cycle. No other frequency or duty cycle was simulated.
 
 Power-up and trim
 -----------------
@@ -173,16 +249,18 @@ Power-up and trim
 vdd must rise before vtap. The termination's switches are pfet_01v8 with
 their n-well at vdd and their drains toward the tap, so with vtap up and
 vdd low the drain junctions would conduct from the tap into vdd. Then ibias
-is applied, rst_n is held low, the two calibration currents are switched on,
-and cal_clk runs.
+is applied, rst_n is held low, the two calibration currents are switched on
+and settle, and cal_clk runs.
 
 On the release of rst_n the first rising edge of cal_clk arms the
 comparator, and each of the next five takes one bit, MSB first. The
 comparator evaluates in the low half of cal_clk, and each trial settles for
-the high half (10 ns). done rises on the sixth edge, 120 ns after release
-at 50 MHz. The code then holds, and the calibration currents can be
-switched off. A new pulse on rst_n repeats the trim, which restores it after
-a large change in temperature (see the drift record below).
+the high half (10 ns). done rises on the sixth rising edge after the
+release, 100 to 120 ns later at 50 MHz depending on where the release falls
+in the cycle (110 ns in the trim bench). The code then holds, and the
+calibration currents can be switched off. A new pulse on rst_n repeats the
+trim, which restores it after a large change in temperature (see the drift
+record under `Records from the model`_).
 
 Electrical characteristics
 --------------------------
@@ -211,7 +289,8 @@ typical is tt.
      - 97.2
      - 99.5
      - 101.7
-     - both supply ends; min at ss_cold, 1.98 V
+     - at the temperature of the trim (drift in `Records from the model`_),
+       both supply ends, min at ss_cold, 1.98 V
    * - Termination after trim, 30 mismatch samples at tt (ohm)
      - 94 to 106
      - 99.3
@@ -337,64 +416,218 @@ which is assumed and is not part of this IP.
 Curves
 ------
 
-All curves are from the extracted core with the coil model, at the five
-corners unless one is named. ``make datasheet-png`` redraws them from
-signoff's run folders, and each caption names its run. The plots here
-were drawn from the CI run above, and the termination against code from
-``signoff sim signoff/stoic.toml term_code`` on the same day.
+``make datasheet-png`` draws the plots below from signoff's run folders,
+and it stops if the Sdd11, gain and bandwidth that it computes from the ac
+runs differ from those that signoff judged. In the captions the extracted
+core means the clamps, the termination array and the gain stage as
+extracted layouts (capacitance only), the coil as its lumped model, and the
+comparator, its input networks and the gate drivers as schematics. The
+plots of the ac, term_code and trim benches also print their run and
+netlist below the axes. ``signoff run`` runs no bench that no row uses, so
+the termination against code comes from ``signoff sim``.
 
-Sdd11 against frequency, with the -10 dB limit over 50 MHz to 5 GHz. The
-dots are each corner's worst point in the band as signoff judged it; the
-plot generator stops if its own figures from the same runs differ:
+.. figure:: sdd11.png
 
-.. image:: sdd11.png
+   Sdd11 against frequency, with the -10 dB limit over 50 MHz to 5 GHz. The
+   dots are each corner's worst point in the band as signoff judged it. From
+   the ac bench in CI's ``signoff run signoff/stoic.toml`` on 2026-12-23,
+   five corners, extracted core.
 
-The real part of the differential input impedance at the pads against
-frequency. At 50 MHz it is the trimmed termination plus the coils' series
-resistance (3.37 ohm in each half, four halves in the path, 13.5 ohm in
-all). Above about 0.5 GHz the off branches return through their switches'
-junctions:
+.. figure:: zdd.png
 
-.. image:: zdd.png
+   Real part of the differential input impedance at the pads against
+   frequency. At 50 MHz it is the trimmed termination plus the coils'
+   series resistance (3.37 ohm in each half, four halves in the path,
+   13.5 ohm in all). Above about 0.5 GHz the off branches return through
+   their switches' junctions. From the ac bench in CI's ``signoff run
+   signoff/stoic.toml`` on 2026-12-23, five corners, extracted core.
 
-Gain from the pads to the gain stage's output against frequency, with each
-corner's -3 dB point as judged:
+.. figure:: gain.png
 
-.. image:: gain.png
+   Gain from the pads to the gain stage's output against frequency, with
+   each corner's -3 dB point as judged. From the ac bench in CI's
+   ``signoff run signoff/stoic.toml`` on 2026-12-23, five corners, extracted
+   core.
 
-Differential termination against code, DC, with 94 and 106 ohm marked.
-``signoff run`` runs no bench that no row uses, so this sweep is from
-``signoff sim signoff/stoic.toml term_code`` on the same clone and day:
+.. figure:: term_code.png
 
-.. image:: term_code.png
+   Differential termination against code at DC, with 94 and 106 ohm
+   marked. From the term_code bench in ``signoff sim signoff/stoic.toml
+   term_code`` on 2026-12-23, five corners, the extracted termination array
+   alone. The run
+   was made before the tp and tn buses were balanced. Only the buses' metal
+   has changed since, and the extraction is capacitance only.
 
-The power-up trim at tt (code, ext and rep against time):
+.. figure:: trim_tt.png
 
-.. image:: trim_tt.png
+   Power-up trim (code, ext and rep against time). From the trim bench in
+   CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, tt at 1.8 V with
+   no mismatch, extracted core.
 
-The eye at the gain stage's output, PRBS7 at 6 Gb/s, at tt and at ff_hot,
-the corner with the smallest eye:
+.. figure:: eye_tt.png
 
-.. image:: eye_tt.png
+   Eye at the gain stage's output, PRBS7 at 6 Gb/s after the power-up trim,
+   at tt. From the receiver bench in CI's ``signoff run signoff/stoic.toml``
+   on 2026-12-23, extracted core. The plot is the bench's own, and
+   ``make datasheet-png`` copies it.
 
-.. image:: eye_ff_hot.png
+.. figure:: eye_ff_hot.png
+
+   As above at ff_hot, the corner with the smallest eye. From the receiver
+   bench in CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, extracted
+   core.
+
+Blocks
+------
+
+The table gives the views that the repository holds for each cell. No cell
+has a Liberty or LEF view. stoic_rx has no layout of its own, and the coil
+is a lumped model with no layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 12 13 16 13 13 12 8
+
+   * - Cell
+     - xschem schematic and symbol
+     - Hand-written SPICE
+     - Layout
+     - Extraction
+     - Verilog-A
+     - SystemVerilog
+     - Liberty, LEF
+   * - stoic_tcoil
+     - yes
+     - no
+     - none, lumped model
+     - no
+     - stoic_coil
+     - no
+     - no
+   * - stoic_esd
+     - yes
+     - no
+     - Magic script
+     - capacitance only
+     - c_clamp of stoic_coil
+     - no
+     - no
+   * - stoic_term
+     - yes
+     - no
+     - Magic script
+     - capacitance only
+     - stoic_leg, legs only
+     - no
+     - no
+   * - stoic_comp
+     - yes
+     - no
+     - none
+     - no
+     - no
+     - no
+     - no
+   * - stoic_cml
+     - yes
+     - no
+     - Magic script
+     - capacitance only
+     - stoic_gain
+     - no
+     - no
+   * - stoic_sar
+     - no
+     - no
+     - routed by the stock OpenROAD flow
+     - OpenRCX, within the flow
+     - no
+     - yes, with its co-simulation wrapper
+     - no
+   * - stoic_rx
+     - no
+     - yes, over stoic_rx_core
+     - none
+     - no
+     - no
+     - no
+     - no
+
+``make layouts`` runs the Magic scripts in batch and writes their GDS to
+build/layout, and signoff extracts the drawn cells whenever a bench uses
+them. ``make flow`` places and routes stoic_sar into build/flow and writes
+no LEF or Liberty for it. The Verilog-A modules cover the path from the pads
+to the gain stage's output, and the replica slice and the comparator have
+no model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 12 48
+
+   * - Cell
+     - Size (um)
+     - Area (um^2)
+     - Source
+   * - stoic_tcoil
+     - 207 outer diameter
+     -
+     - not drawn, an octagonal spiral of 3 turns on metal 5 (Design notes,
+       T-coil, Outline), two in stoic_rx
+   * - stoic_esd
+     - 39.20 by 34.82
+     - 1,365
+     - GDS bounding box, four in stoic_rx
+   * - stoic_term
+     - 563.40 by 106.85
+     - 60,199
+     - GDS bounding box
+   * - stoic_comp
+     - not drawn
+     -
+     -
+   * - stoic_cml
+     - 48.725 by 34.60
+     - 1,686
+     - GDS bounding box
+   * - stoic_sar
+     - 50 by 50 die, 40 by 40 core
+     - 2,500
+     - ``signoff sim signoff/stoic.toml flow`` on 2026-12-23, 591 um^2 of
+       standard cells (Design notes, Trim logic flow)
+   * - stoic_rx
+     - no layout
+     -
+     -
+
+The bounding boxes are those of the top cells that ``make layouts`` wrote
+on 2026-12-23 from this revision's layout scripts, read with klayout's
+Python module.
 
 Layout
 ------
 
 The clamp pair, the termination array with its replica and the gain stage
 are drawn in Magic from the kit's device generators (``make layouts``). Each
-passes DRC and LVS in its own configuration.
+passed DRC and LVS in its own configuration in CI's run of 2026-12-23. The
+pictures are drawn from
+their GDS by ``make layout-png`` in the kit's layer colours. They show
+layouts, not simulations.
 
-.. list-table::
-   :header-rows: 1
+.. figure:: layout_stoic_esd.png
 
-   * - Clamp pair
-     - Termination array
-     - Gain stage
-   * - .. image:: layout_stoic_esd.png
-     - .. image:: layout_stoic_term.png
-     - .. image:: layout_stoic_cml.png
+   Clamp pair (stoic_esd), with the nfet below, inside its second ring, and
+   the pfet above. Drawn by ``make layouts`` and pictured by
+   ``make layout-png`` on 2026-12-23.
+
+.. figure:: layout_stoic_term.png
+
+   Termination array with its replica (stoic_term). Drawn by
+   ``make layouts`` and pictured by ``make layout-png`` on 2026-12-23.
+
+.. figure:: layout_stoic_cml.png
+
+   Gain stage (stoic_cml). Drawn by ``make layouts`` and pictured by
+   ``make layout-png`` on 2026-12-23.
 
 Limitations
 -----------
