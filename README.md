@@ -75,6 +75,9 @@ draws it (`make receiver` writes it to build/eye_tt.png).
 |---|---|---|
 | ![stoic_esd](doc/layout_stoic_esd.png) | ![stoic_term](doc/layout_stoic_term.png) | ![stoic_cml](doc/layout_stoic_cml.png) |
 
+The layouts above are drawn by `make layouts` and pictured by
+`make layout-png` (2026-12-23).
+
 The Verilog-A model of the termination, the coil network and the gain stage
 takes its parameters from block runs at each corner and is compared with the
 transistors on the pad-to-output bandwidth (row model_bw). doc/datasheet.rst
@@ -141,10 +144,9 @@ the same file. Note that xschem takes the order of the .subckt line from the
 symbol, so a symbol's pins must keep the names, order and directions of its
 schematic's pins, which the Python tests check.
 
-CI installs its packages with `.ci/run` and runs `make test`. The last run,
-on a clean clone on 2026-12-23 with 8 cores (`nproc`) and no other job
-running, took 1436 s of wall time against an aim of 20 minutes, with 136
-Python tests passed and SIGNOFF PASS on every configuration.
+CI runs `.ci/run`, which installs its packages and runs `make test`, and its
+last run, on a clean clone on 2026-12-23, took 1436 s of wall time on a
+machine with 8 cores (`nproc`).
 
 ## Layout of the repository
 
