@@ -58,10 +58,10 @@ clean:
 # PRBS7 sources: 16 settling bits, then two whole periods
 build/prbs7_6g.inc: stoic/prbs.py Makefile
 	@mkdir -p build
-	python3 -m stoic.prbs --rate 6e9 --bits 270 --edge 30e-12 --swing 0.1936 --common 1.1 --start 250e-9 --out $@
+	python3 -m stoic.prbs --rate 6e9 --bits 270 --edge 30e-12 --swing 0.1921 --common 1.1 --start 250e-9 --out $@
 build/prbs7_8g.inc: stoic/prbs.py Makefile
 	@mkdir -p build
-	python3 -m stoic.prbs --rate 8e9 --bits 270 --edge 30e-12 --swing 0.1936 --common 1.1 --start 250e-9 --out $@
+	python3 -m stoic.prbs --rate 8e9 --bits 270 --edge 30e-12 --swing 0.1921 --common 1.1 --start 250e-9 --out $@
 
 # whole input at typical
 receiver: all

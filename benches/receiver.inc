@@ -2,8 +2,8 @@
 .include rx_bench.inc
 .param vdd=1.8 vload=1.8
 
-* pad drive, 387 mVppd open circuit
-* The input is about 107 ohm at DC with the coils' series resistance, so the
+* pad drive, 384 mVppd open circuit
+* The input is about 108 ohm at DC with the coils' series resistance, so the
 * pads settle at 200 mVppd in PRBS7's longest runs.
 rsrcp srcp padp 50
 rsrcn srcn padn 50
