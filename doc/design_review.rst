@@ -77,8 +77,8 @@ Design review
      - medium
      - Calibration and data share one transient, and CI's wall time is
        recorded.
-     - One extracted receiver run at ss_cold took 9.5 minutes of one core
-       (signoff sim); CI's wall time is in the README.
+     - One extracted receiver run at ss_cold takes about 2.3 minutes in
+       signoff sim (design notes, Run time). CI's wall time is in the README.
    * - S1
      - If cmp_en were high in reset, the comparator would evaluate with the
        calibration current still off and hold that result, and the first
@@ -173,8 +173,8 @@ Design review
        are removed.
      - The sheets, as netlisted by make.
    * - F10
-     - At ss_cold and 1.98 V the replica reads 2.5% high and trims to 98.7
-       ohm.
+     - On the schematic at ss_cold and 1.98 V the replica read 2.51% high and
+       trimmed to 98.7 ohm. R2 gives the extracted array's figure.
      - low
      - Budgeted within the 6%.
      - mismatch-worst: 30 samples of the trim bench at ss_cold and 1.98 V,
@@ -208,8 +208,8 @@ Design review
      - medium
      - Switch fingers of 40 um (bit 0 as two of 20 um): 544 transistors and
        418 resistors extracted.
-     - One extracted receiver run at ss_cold took 9.5 minutes; CI's wall time
-       is in the README.
+     - One extracted receiver run at ss_cold takes about 2.3 minutes in
+       signoff sim (design notes, Run time). CI's wall time is in the README.
    * - P4
      - Extraction is capacitance only, so the tp, tn and tap buses'
        resistance reaches no figure.
@@ -277,3 +277,165 @@ named. R1 to R8 were found in the plan before design, S1 in a second reading
 of it, F1 to F10 in the first cut (read as netlists, benches and waveforms,
 and re-measured at tt with independent decks), P1 to P5 in the plan as
 changed after the first cut, and G1 to G4 and G11 in the drawn core.
+
+Design history
+--------------
+
+These are the figures of designs and runs that have since changed, grouped by
+block, each with the run that made it. The design notes give the design as it
+stands.
+
+T-coil
+~~~~~~
+
+Before the clamps were sized for the zap current, the coil was sized by the
+modified Wheeler expression for a C_L of 687 fF, with the first drawn clamp
+pair at 437.6 fF: 3 turns, 177 um, 1.712 nH (F2). It was resized once, for the
+redrawn pair (G4), to the outline in the design notes.
+
+Clamps
+~~~~~~
+
+Before the zap path was sized (G1), the extracted pair read 437.6 fF at tt on
+the esd_cap bench, with 137 fF of wiring at io.
+
+Termination
+~~~~~~~~~~~
+
+Narrower switches were tried at ss_cold and 1.98 V on the schematic, to lower
+their junction load on tp and tn. Only 40 um per LSB
+kept the replica near its 2.5% share of the error budget, so the switches
+stayed at 40 um. The 40 um row is the figure in F10.
+
+===================  ===============  ====  =============  =============
+Switch per LSB (um)  Share of branch  Code  Trimmed (ohm)  Replica error
+===================  ===============  ====  =============  =============
+40                   8.8%             23    98.71          2.51%
+35                   10.2%            24    97.61          3.31%
+30                   12.5%            25    96.70          4.77%
+20                   21.2%            31    90.65          11.1%
+===================  ===============  ====  =============  =============
+
+In the first drawn array ``signoff run signoff/stoic_term.toml`` gave 139.4 fF
+of wiring on tp and 185.5 fF on tn from the extracted layout (G3). Mirroring
+tn to tp's route alone left 137.4 and 167.6 fF in a hand extraction with
+signoff's settings, and the vss dummies under tp brought the buses to the
+figures in the design notes. With the buses balanced but before the clamps
+were redrawn and the coil resized, ``signoff sim signoff/stoic.toml ac
+--corner tt`` on the extracted array gave an Scd11 of -69.7 dB at code 16. An
+earlier CI run, also before the clamps were redrawn, gave 99.14 to 101.62 ohm
+over 30 mismatch samples of the trim bench at tt (P1).
+
+Receiver run time
+~~~~~~~~~~~~~~~~~
+
+Until the step was allowed to grow (G11), the receiver benches ran ``tran 5p``
+with no maximum step, which held every step to 5 ps through the 170 ns of the
+trim. A receiver run on the first cut's schematic had taken 65 s, and Magic
+extracts every finger of the array as a device. In CI the ten extracted
+receiver runs went five at a time beside the other benches and took 12 to 16
+minutes each in one run on 2026-12-23, about 21 in another and 7 to 9 in a
+third. In an earlier CI run, on a machine loaded by other jobs, they passed
+signoff's default limit of 30 minutes a run.
+
+In ``signoff sim`` on 2026-12-23, with the extracted clamps, array and gain
+stage and two runs at once on 8 cores (``nproc``), the receiver bench at
+ss_cold took 467 s of ngspice (505 s with its extraction) before the change
+and 109 s (141 s) after it. In the matching runs at tt the eye went from
+309.51 to 308.80 mV and the centre eye from 278.54 to 278.31 mV, with no bit
+errors, the same code (10000) and supply current, and a pad swing 0.46 mV
+larger. The receiver_8g bench at tt went from 280.44 to 279.67 mV (centre eye
+250.67 to 250.23 mV).
+
+Model
+~~~~~
+
+With the earlier clamps and coil, tests/faults/bridge_mim.patch was applied
+once to a copy of the project, followed by ``make netlists`` and the model
+bench at tt (P2). The fitted c_bridge rose from 86.2 fF to 746 fF, with l, k,
+r, c_a, c_ct and c_b unchanged. The model's bandwidth fell from 4.04 to
+2.86 GHz and the transistors' from 4.01 to 2.85 GHz, and Sdd11 rose from -20.8
+to -1.1 dB (model) and from -20.2 to -1.2 dB (transistors). bw_err_pct was
+0.27%, so the model follows the fault and model_bw stays met.
+
+The records from the model (``make records``) were run on 2026-12-23 with the
+earlier clamps (437.6 fF at tt) and coil (644 pH a half), with the parameters
+that the model bench fitted at each corner, and have not been rerun.
+Termination against code, drift and R_ext depend on the legs alone, whose
+fitted G0 is unchanged at every corner since and whose g_0 at tt moved by 0.4%
+(0.3995 to 0.3980 mS). The Sdd11 record depends on the coil and clamps and is
+out of date. The table gives the differential resistance at DC at each code and
+corner in ohm (``make record-codes``) and, at tt, the model's pad-to-output
+Sdd11, real part of Zdd at 3 GHz, gain and bandwidth with only the code changed
+(``make record-sdd11``). 100 ohm lay inside the range at every corner, with
+codes 8 (ff_cold) to 25 (ss_hot) nearest it. In band the legs were near their
+code-31 value at every code, and the real part of the termination alone at 3
+GHz was 73.3 to 75.5 ohm at tt and 62.9 to 87.5 ohm over the corners. Every
+code met the -10 dB Sdd11 limit, code 0 the worst at -13.75 dB, and at code 16
+the model read 0.6 dB better than the extracted transistors.
+
+====  ======  ======  =======  =======  ======  ======  ======  ======  =======
+Code  tt      ss_hot  ss_cold  ff_cold  ff_hot  Sdd11   Re Zdd  Gain    BW (GHz)
+                                                (dB)    (ohm)   (dB)
+====  ======  ======  =======  =======  ======  ======  ======  ======  =======
+0     142.38  167.74  155.45   120.73   130.23  -13.75  82.88   5.882   3.919
+1     138.65  163.31  151.51   117.61   126.79  -14.25  82.99   5.875   3.927
+2     135.10  159.10  147.78   114.64   123.52  -14.77  83.11   5.867   3.934
+3     131.74  155.11  144.22   111.83   120.42  -15.32  83.22   5.860   3.942
+4     128.53  151.31  140.83   109.15   117.47  -15.89  83.34   5.853   3.949
+5     125.48  147.70  137.59   106.59   114.67  -16.48  83.45   5.845   3.957
+6     122.57  144.25  134.50   104.15   111.99  -17.11  83.57   5.838   3.965
+7     119.80  140.96  131.54   101.82   109.44  -17.76  83.68   5.830   3.972
+8     117.14  137.82  128.72   99.59    107.00  -18.46  83.80   5.823   3.979
+9     114.60  134.81  126.01   97.46    104.66  -19.19  83.92   5.816   3.986
+10    112.17  131.94  123.42   95.42    102.43  -19.98  84.04   5.809   3.994
+11    109.84  129.18  120.92   93.46    100.28  -20.27  84.15   5.801   4.001
+12    107.60  126.53  118.53   91.58    98.23   -20.38  84.27   5.794   4.008
+13    105.46  124.00  116.23   89.77    96.26   -20.49  84.39   5.787   4.015
+14    103.39  121.56  114.02   88.03    94.37   -20.59  84.51   5.780   4.022
+15    101.41  119.21  111.89   86.36    92.55   -20.68  84.63   5.773   4.029
+16    99.50   116.96  109.83   84.75    90.80   -20.78  84.75   5.765   4.036
+17    97.66   114.78  107.86   83.20    89.11   -20.88  84.86   5.758   4.043
+18    95.89   112.69  105.95   81.71    87.48   -20.97  84.98   5.751   4.050
+19    94.18   110.67  104.11   80.27    85.92   -21.06  85.10   5.744   4.057
+20    92.54   108.73  102.33   78.88    84.41   -21.15  85.22   5.737   4.064
+21    90.94   106.85  100.61   77.53    82.95   -21.20  85.34   5.730   4.071
+22    89.41   105.03  98.95    76.24    81.54   -21.23  85.47   5.723   4.079
+23    87.92   103.28  97.34    74.98    80.17   -21.27  85.59   5.716   4.086
+24    86.48   101.58  95.78    73.76    78.86   -21.31  85.71   5.709   4.093
+25    85.09   99.94   94.27    72.59    77.58   -21.35  85.83   5.702   4.100
+26    83.74   98.35   92.81    71.45    76.35   -21.39  85.95   5.695   4.107
+27    82.43   96.81   91.40    70.34    75.15   -21.42  86.07   5.688   4.114
+28    81.17   95.32   90.02    69.27    73.99   -21.46  86.20   5.681   4.122
+29    79.94   93.87   88.69    68.23    72.87   -21.50  86.32   5.674   4.129
+30    78.75   92.46   87.40    67.23    71.78   -21.54  86.44   5.667   4.136
+31    77.59   91.10   86.14    66.25    70.72   -21.58  86.56   5.660   4.143
+====  ======  ======  =======  =======  ======  ======  ======  ======  =======
+
+``make record-drift`` trimmed the code at one end of the temperature range and
+held it at the other, at the same process and supply. Three of the four cases
+missed the 94 to 106 ohm limit, because res_high_po rises by 6 to 7.5% from
+-40 C to 125 C and the code found at power-up is held.
+
+==========  =======  ====  =============  ============  ==========  ===========
+Trimmed at  Run at   Code  At trim (ohm)  At run (ohm)  Change (%)  94 to 106 ohm
+==========  =======  ====  =============  ============  ==========  ===========
+ss_cold     ss_hot   21    100.61         106.85        +6.20       not met
+ss_hot      ss_cold  25    99.94          94.27         -5.67       met
+ff_cold     ff_hot   8     99.59          107.00        +7.43       not met
+ff_hot      ff_cold  11    100.28         93.46         -6.81       not met
+==========  =======  ====  =============  ============  ==========  ===========
+
+``make record-rext`` set R_ext to 396 and 404 ohm, which moves the target to
+99 and 101 ohm. Every case stayed within the 94 to 106 ohm limit, with errors
+of -1.8 to +1.8%.
+
+=======  ===============  ==================  ==================
+Corner   Code at 400 ohm  396 ohm: code, ohm  404 ohm: code, ohm
+=======  ===============  ==================  ==================
+tt       16               16, 99.50           15, 101.41
+ss_hot   25               26, 98.35           24, 101.58
+ss_cold  21               22, 98.95           21, 100.61
+ff_cold  8                8, 99.59            7, 101.82
+ff_hot   11               12, 98.23           11, 100.28
+=======  ===============  ==================  ==================
