@@ -55,13 +55,15 @@ test: all
 clean:
 	rm -rf build
 
-# PRBS7 sources: 16 settling bits, then two whole periods
+# PRBS7 sources: 16 settling bits, then two whole periods. Each swing sets the
+# pads' settled amplitude in PRBS7's longest runs to 200 mVppd at tt, and at
+# 8 Gb/s those runs are too short for the pads to settle as far.
 build/prbs7_6g.inc: stoic/prbs.py Makefile
 	@mkdir -p build
 	python3 -m stoic.prbs --rate 6e9 --bits 270 --edge 30e-12 --swing 0.1921 --common 1.1 --start 250e-9 --out $@
 build/prbs7_8g.inc: stoic/prbs.py Makefile
 	@mkdir -p build
-	python3 -m stoic.prbs --rate 8e9 --bits 270 --edge 30e-12 --swing 0.1921 --common 1.1 --start 250e-9 --out $@
+	python3 -m stoic.prbs --rate 8e9 --bits 270 --edge 30e-12 --swing 0.1952 --common 1.1 --start 250e-9 --out $@
 
 # whole input at typical
 receiver: all
