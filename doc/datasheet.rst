@@ -191,7 +191,7 @@ Operating conditions
      -
      - 200
      -
-     -
+     - settled in PRBS7's longest runs
    * - Source impedance (ohm, each side)
      -
      - 50
@@ -225,23 +225,24 @@ currents must match within 0.5%.
 ext sits at vtap less 400 ohm times 1 mA, 0.70 V. rep sits at vtap less the
 replica's drop, which follows the trial code, and both carry the
 comparator's kicks. From the release of rst_n to the end of the search, rep
-ranged from 0.617 V (ss_hot) to 0.775 V (ff_hot, 1.62 V) and ext from 0.683
-to 0.713 V in the trim bench at the five corners and both supply ends
-(``signoff sim signoff/stoic.toml trim --samples 0`` on 2026-12-23, with
-the extracted clamps, array and gain stage). The sinks pull rep and ext
+ranged from 0.620 V (ss_hot, 1.98 V) to 0.776 V (ff_hot, 1.62 V) and ext from
+0.683 to 0.713 V in the trim bench at the five corners and both supply ends
+(CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, with the extracted
+clamps, array and gain stage). The sinks pull rep and ext
 towards vss and must hold their current and their match from 0.6 to 0.8 V.
 
 The currents must be on and settled when rst_n rises, because the first
 evaluation can follow the release by half a cal_clk period. The testbenches
 switch both on at 20 ns, with a 1 ns edge, and release rst_n at 50 ns. In the
 same trim runs, with ideal current sources, rep came within 0.1 mV of its
-value at the release 19.5 ns after the currents reached 1 mA at the slowest
+value at the release 19.4 ns after the currents reached 1 mA at the slowest
 corner (ss_hot).
 
-The high half of cal_clk is each trial's settling time and the low half is
-the comparator's evaluation (see `Power-up and trim`_). The trim logic's
-flow is timed at 50 MHz, and every testbench runs cal_clk at 50 MHz with a
-50% duty cycle. No other frequency or duty cycle was simulated.
+Each trial code settles for a cycle and a half of cal_clk, less the trim
+logic's output delay, and the comparator evaluates in the low half (see
+`Power-up and trim`_). The trim logic's flow is timed at 50 MHz, and every
+testbench runs cal_clk at 50 MHz with a 50% duty cycle. No other frequency
+or duty cycle was simulated.
 
 Power-up and trim
 -----------------
@@ -253,12 +254,14 @@ is applied, rst_n is held low, the two calibration currents are switched on
 and settle, and cal_clk runs.
 
 On the release of rst_n the first rising edge of cal_clk arms the
-comparator, and each of the next five takes one bit, MSB first. The
-comparator evaluates in the low half of cal_clk, and each trial settles for
-the high half (10 ns). done rises on the sixth rising edge after the
-release, 100 to 120 ns later at 50 MHz depending on where the release falls
-in the cycle (110 ns in the trim bench). The code then holds, and the
-calibration currents can be switched off. A new pulse on rst_n repeats the
+comparator, which evaluates the MSB's trial in the following low half on
+the code held since reset. Every later trial code is held for two cycles:
+the comparator stays idle in the first and evaluates in the low half of
+the second, so the code has settled for 27.7 ns (30 ns less the logic's
+output delay of up to 2.3 ns) when it is decided. done rises on the tenth
+rising edge after the release, 180 to 200 ns later at 50 MHz depending on
+where the release falls in the cycle (192 ns in the trim bench). The code
+then holds, and the calibration currents can be switched off. A new pulse on rst_n repeats the
 trim, which restores it after a large change in temperature (see the drift
 record under `Records from the model`_).
 
@@ -286,16 +289,16 @@ typical is tt.
      - Notes
    * - Termination after trim (ohm)
      - 94 to 106
-     - 97.2
-     - 99.5
-     - 101.7
+     - 98.75
+     - 101.4
+     - 101.8
      - at the temperature of the trim (drift in `Records from the model`_),
-       both supply ends, min at ss_cold, 1.98 V
+       both supply ends, min at ss_cold, 1.98 V, max at ff_cold
    * - Termination after trim, 30 mismatch samples at tt (ohm)
      - 94 to 106
      - 99.3
      -
-     - 101.5
+     - 101.6
      - fixed seeds
    * - Termination before trim, code 10000 (ohm)
      - reported
@@ -307,26 +310,26 @@ typical is tt.
      - at most -10
      - -19.2
      - -16.6
-     - -14.3
+     - -14.2
      - worst at ff_cold; -15 dB stretch missed
    * - Gain, pad to output (dB)
      - at least 2
      - 3.92
-     - 5.64
-     - 7.34
+     - 5.65
+     - 7.35
      - min at ff_hot
    * - Bandwidth, pad to output (GHz)
      - at least 3
-     - 3.44
-     - 3.58
+     - 3.43
+     - 3.57
      - 3.66
      - min at ff_cold
    * - Eye, PRBS7 at 6 Gb/s (mV)
      - at least 150
-     - 234
-     - 304
-     - 386
-     - best phase, min at ff_hot
+     - 225
+     - 290
+     - 369
+     - best phase, 200 mVppd settled at the pads, min at ff_hot
    * - Bit errors, PRBS7 at 6 Gb/s
      - 0
      - 0
@@ -336,7 +339,7 @@ typical is tt.
    * - Supply current, calibration idle (mA)
      - at most 2.5 at tt
      -
-     - 2.11
+     - 2.115
      -
      - from the receiver transient after done
    * - Eye, PRBS7 at 8 Gb/s (mV)
@@ -353,9 +356,12 @@ typical is tt.
      - model bench, five corners
 
 Further figures from the same run: the eye at the centre between crossings
-is 277 mV at tt and 217 mV at ff_hot, the pad's differential swing is
-245 mVppd at tt, the real part of the differential input at 3 GHz is
-89.0 to 96.4 ohm, and the worst mode conversion Scd11 is -65.3 dB.
+is 264 mV at tt and 209 mV at ff_hot, the pads' settled amplitude is 198.5
+to 201.6 mVppd (200.0 at tt) with a peak-to-peak swing of 236 mVppd at tt,
+the real part of the differential input at 3 GHz is 89.0 to 96.1 ohm, and the
+worst mode conversion Scd11 is -65.3 dB. The drive is 384 mVppd open circuit
+behind 50 ohm a side (390 mVppd at 8 Gb/s). Every trial of the trim had
+settled to within 0.22 mV at its decision (settle_mv).
 
 The trim acts at DC. An off branch of the termination returns to AC ground
 through its switch's drain junction, so above about 0.5 GHz every branch is
@@ -363,19 +369,49 @@ in circuit, the in-band termination sits near its code-31 value, and this,
 not the clamps, sets the worst Sdd11.
 
 The trim logic's flow (stock OpenROAD flow, sky130hd, slow and fast
-libraries with a 5% derate) gives 0.67 ns of setup slack, 0.27 ns of hold
-slack and no routing violation.
+libraries with a 5% derate) gives 0.74 ns of setup slack, 0.27 ns of hold
+slack, a worst output arrival of 2.26 ns after the clock edge and no routing
+violation.
 
 Noise
 ~~~~~
 
-ngspice gives no noise in transient, so the following is an estimate from
-a .noise run of the extracted core at tt and code 16, driven by a 100 ohm
-differential source (two 50 ohm resistors) and loaded as in the ac bench.
-Over 50 MHz to 5 GHz the differential output carries 0.34 mV rms, against
-an eye of 310 mV at tt. Referred to the open-circuit source voltage, the
-noise is 0.43 mV rms, including the source resistors' own. The run was a
-hand run with signoff's kit header and compatibility mode, outside CI.
+ngspice gives no noise in transient, so the noise bench runs a .noise
+analysis of the extracted core at the code that the power-up search finds,
+driven by a 100 ohm differential source (two 50 ohm resistors) and loaded
+as in the ac bench. It is a design bench held to no row, run by ``make
+blocks``. The table gives ``signoff sim signoff/stoic.toml noise`` on
+2026-12-23. The input noise is referred to the open-circuit differential
+source voltage and includes the source resistors' own noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 32 32
+
+   * - Corner
+     - Code
+     - Input, 50 MHz to 5 GHz (uV rms)
+     - Output, 50 MHz to 5 GHz (uV rms)
+   * - tt
+     - 15
+     - 427
+     - 337
+   * - ss_hot
+     - 25
+     - 530
+     - 427
+   * - ss_cold
+     - 21
+     - 360
+     - 342
+   * - ff_cold
+     - 7
+     - 333
+     - 319
+   * - ff_hot
+     - 11
+     - 515
+     - 333
 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -454,9 +490,7 @@ the termination against code comes from ``signoff sim``.
    Differential termination against code at DC, with 94 and 106 ohm
    marked. From the term_code bench in ``signoff sim signoff/stoic.toml
    term_code`` on 2026-12-23, five corners, the extracted termination array
-   alone. The run
-   was made before the tp and tn buses were balanced. Only the buses' metal
-   has changed since, and the extraction is capacitance only.
+   alone.
 
 .. figure:: trim_tt.png
 

@@ -16,54 +16,35 @@ comparator, its input networks and the gate drivers from their schematics.
 Whole input
 -----------
 
-==========  =========  ========================================================
-Port        Direction  Function
-==========  =========  ========================================================
-padp, padn  input      differential line input, AC-coupled off chip
-outp, outn  output     CML outputs, 200 ohm loads to vdd
-vdd, vss    supply     1.62 to 1.98 V, ground
-vtap        input      termination centre tap, 1.1 V from the board
-ibias       input      100 uA bias current into the gain stage's mirror
-rep         inout      replica slice output, 1 mA calibration sink during the trim
-ext         inout      400 ohm external resistor from vtap, 1 mA calibration sink
-                       during the trim
-cal_clk     input      trim clock, 50 MHz
-rst_n       input      asserted low, starts a trim on release
-done        output     high once the trim has ended
-code[4:0]   output     termination code, reset to 10000
-tp, tn      inout      termination terminals, brought out for the trim bench
-==========  =========  ========================================================
+The ports are those of the datasheet's Pins section.
 
 While rst_n is low the code is 10000, cmp_en and done are low, the comparator
 is held in precharge and the calibration current is on, so ext settles at 0.7 V
 and rep at 1.1 V less 1 mA times the replica. The first rising edge of cal_clk
-after release only raises cmp_en. The comparator then evaluates in each low
-half of cal_clk (the nor2b cell's output), and each rising edge takes the
-decision for the bit under trial. If ext is above rep (q = 1) the replica is
-too high and the bit stays set, otherwise it is cleared, and the next lower bit
-is set for trial. A trial settles for the 10 ns high half of cal_clk, about six
-time constants of the input networks (400 ohm with 3.3 pF, 200 ohm with 2 pF).
+after release only raises cmp_en, and the comparator evaluates the MSB's trial
+on the code held since reset in the following low half of cal_clk (the nor2b
+cell's output). The next rising edge takes the decision. If ext is above rep
+(q = 1) the replica is too high and the bit stays set, otherwise it is cleared,
+and the next lower bit is set for trial. The same edge lowers cmp_en, so the
+comparator stays in precharge for one cycle while the new code settles, and the
+edge after raises it again. A trial code therefore settles for 27.7 ns before
+its decision: 30 ns less the routed logic's output delay (see Trim logic flow).
 
-The fifth decision, on the sixth rising edge after release, sets done and
-lowers cmp_en, and the code holds until the next reset, so done rises 100 ns
-after the first rising edge that follows release. In the trim and receiver
-benches rst_n rises at 50 ns and cal_clk first rises at 60 ns, so done rises
-with the edge at 160 ns, 110 ns after release. The calibration current can then
-be switched off, the state in which the supply current is specified.
+The switches move only after the gate drivers have slewed their buses, and at
+ff_hot and 1.62 V the single inv_16 on bit 4 pulls its 11 pF bus up with a time
+constant of several nanoseconds. The trim bench prints settle_mv, the largest
+change of the comparator's input (rep less ext) from a decision to 9.9 ns
+later, just before the comparator's reset. The clock's kicks move ext and rep
+alike, so the difference is what the decision sees. The trim_settle row holds
+it under 1 mV (0.15 LSB) at every corner and both supply ends, and CI's run on
+2026-12-23 gave 0.06 to 0.22 mV (ss_hot, 1.62 V).
 
-stoic_sar
-~~~~~~~~~
-
-=========  =========  ============================================
-Port       Direction  Function
-=========  =========  ============================================
-clk        input      cal_clk, rising edge
-rst_n      input      asynchronous reset, active low
-cmp        input      comparator decision, 1 when ext is above rep
-code[4:0]  output     termination code
-done       output     trim ended
-cmp_en     output     arms the comparator clock, low in reset
-=========  =========  ============================================
+The fifth decision, on the tenth rising edge after release, sets done, and the
+code holds until the next reset, so done rises 180 ns after the first rising
+edge that follows release. In the trim and receiver benches rst_n rises at
+50 ns and cal_clk first rises at 60 ns, so done rises 2.27 ns after the edge at
+240 ns, 192 ns after release. The calibration current can then be switched
+off, the state in which the supply current is specified.
 
 T-coil
 ------
@@ -185,18 +166,64 @@ bit 0   eight units in series           40 um, 2 fingers sharing a drain
 ======  ==============================  ================================
 
 The fixed branch has no switch, because its conductance would otherwise fall
-with the switches' at ss, -40 C and 1.98 V and close the trim range there. The
-replica's fixed branch is four 4.93 um units and one 5.3 um unit, half an LSB
-weaker than a leg slice's less the mean error of its switches. An LSB is about
-1.8% of the termination.
+with the switches' at ss, -40 C and 1.98 V and close the trim range there. An
+LSB is 1.65% (code 25) to 2.3% (code 7) of the termination. The search keeps a
+bit while the replica reads above R_ext, so it ends on the last code at which
+the replica is still above 400 ohm. A replica half an LSB weaker than a leg
+slice, scaled by 8, makes that the code nearest 100 ohm.
 
 The replica's switches carry the 1 mA calibration current and the legs' none,
-so the replica reads high where their overdrive is least. At ss, -40 C and
-1.98 V the n-well is 0.88 V above the tap and a switch is 9% of its branch (2%
-at tt). There the replica reads 2.61% high, 0.1% over its 2.5% share of the
-error budget, and the search trims to 97.2 ohm (trim bench in CI's ``signoff
-run signoff/stoic.toml`` on 2026-12-23, extracted array). Narrower switches
-load tp and tn less but overran that share (design review, Design history).
+so the replica also reads high by its switch error, most where their overdrive
+is least. At ss, -40 C and 1.98 V the n-well is 0.88 V above the tap and a
+switch is 9% of its branch (2% at tt). The replica's fixed branch is four
+4.93 um units and one 5.0 um unit, which keeps the half-LSB offset less 0.8%,
+the centre of the switch error over the corners and both supply ends. Its
+nominal offset against a leg slice is thus about 0.2% (term_code's replica
+error). The trimmed termination is centred on 100 ohm when the switch error is
+centred on zero.
+
+=========================  ====  ==============  =================  ================
+Trim bench, CI 2026-12-23  Code  Trimmed (ohm)   Replica error (%)  Switch error (%)
+=========================  ====  ==============  =================  ================
+tt, 1.62 and 1.98 V        15    101.37, 101.46  0.16, 0.17         -0.82
+ss_hot, 1.62 and 1.98 V    25    99.94, 100.02   0.13, 0.13         -0.69
+ss_cold, 1.62 V            21    100.64          0.46               -0.42
+ss_cold, 1.98 V            23    98.75           1.99               +1.14
+ff_cold, 1.62 and 1.98 V   7     101.73, 101.82  0.20, 0.21         -0.97
+ff_hot, 1.62 and 1.98 V    11    100.27, 100.29  0.16, 0.16         -0.91
+=========================  ====  ==============  =================  ================
+
+The switch error is the replica error less the half LSB at the code found. It
+spans -0.97 to +1.14%, and the trimmed termination 98.75 to 101.82 ohm, each
+result lying within half an LSB of 100 ohm less the switch error. With a 5.3 um
+unit the switch error spanned -0.20 to +1.77% and the same corners trimmed to
+98.75 to 100.29 ohm (trim bench at the two supply ends, ``signoff sim``
+2026-12-23). Narrower switches load tp and tn less but widen the switch error
+(design review, Design history).
+
+The error budget of the trimmed termination against the specification's 6%:
+
+===================================================================  =====
+Source                                                               Share
+===================================================================  =====
+Quantisation, half an LSB                                            1.0%
+Comparator offset with kickback, 3 sigma (6 mV of 400 mV)            1.5%
+Replica against leg, 3 sigma, poly and switches                      1.0%
+Replica switch carrying I_cal, centred (measured -0.97 to +1.14%)    1.0%
+Trial settling (settle_mv at most 0.22 mV, 0.06%)                    0.3%
+Clamp leakage, tap and leg wiring, vtap pin drop (0.1% for 0.5 ohm)  0.6%
+Calibration currents' mismatch, the system's requirement             0.5%
+Margin, shares added linearly                                        0.1%
+Margin, the two 3-sigma shares in quadrature                         0.8%
+===================================================================  =====
+
+R_ext returns to the vtap pin at the package while the replica returns to the
+on-chip tap, so the replica's 1 mA through the pin's resistance raises rep's
+drop and lowers the trimmed termination. The benches return R_ext at the die
+and hold vtap behind 0.5 ohm outside both returns, so they carry no such
+offset. The search balances the replica's drop at one current against R_ext's
+at the other, so the currents' ratio error goes into the termination one to
+one.
 
 The trim acts at DC. An off branch returns to AC ground through its switch's
 drain junction, so above about 0.5 GHz every branch is in circuit and the
@@ -353,42 +380,50 @@ ext, clocks the comparator through sky130_fd_sc_hd__nor2b_1 and ramps the tap
 difference from -10 mV to +10 mV over 80 decisions. Without mismatch the offset
 is read at 0.25 mV resolution, with exactly one change of decision over the
 ramp in every run. Decision time runs from clk at half of vdd to the falling
-output within 10% of vss, at 1 mV of overdrive either side of the offset.
+output within 10% of vss, at 1 mV of overdrive either side of the offset. Each
+time measure starts from -1, so a failed one cannot keep the previous cycle's
+value, and a ramp with no change of decision or a measure with no crossing
+stops the bench with exit status 1, which signoff reports as a failure.
 
 Corners, crossings and mismatch
 -------------------------------
 
-The block benches give these figures at the five corners, which CI runs too.
+The block benches give these figures at the five corners (``make blocks``, 2026-12-23). The
+term_code rows were run after the replica's fifth unit became 5.0 um, and the
+other blocks have not changed since their runs.
 
-=================================  =====  ======  =======  =======  ======
-Figure                             tt     ss_hot  ss_cold  ff_cold  ff_hot
-=================================  =====  ======  =======  =======  ======
-esd_cap: clamp pair (fF)           643.9  672.3   665.2    616.3    620.6
-cml: tail (mA)                     2.016  2.005   2.003    2.021    2.029
-cml: above saturation (mV)         167.6  108.3   115.8    227.6    223.6
-cml: gain (dB)                     6.18   6.51    7.87     7.87     4.45
-cml: pole (GHz)                    5.36   4.39    4.56     6.21     6.33
-cml: input with Miller (fF)        105.1  103.5   110.8    113.1    99.4
-cml: supply (mA)                   2.116  2.105   2.103    2.121    2.129
-term_code: code for 100 ohm        16     25      21       8        11
-term_code: DC at that code (ohm)   99.50  99.94   100.61   99.59    100.28
-term_code: code 0 at 5 GHz (ohm)   70.9   81.1    76.1     61.4     65.8
-term_code: code 31 at 5 GHz (ohm)  72.1   82.2    77.1     62.6     66.8
-term_code: C at code 0 (fF)        117.6  115.6   117.6    121.6    118.4
-term_code: replica error           0.82%  0.70%   1.06%    0.98%    0.90%
-comp_offset: offset (mV)           0      0       0        0        0
-comp_offset: decision (ns)         1.21   1.67    1.85     0.91     0.93
-=================================  =====  ======  =======  =======  ======
+=================================  ======  ======  =======  =======  ======
+Figure                             tt      ss_hot  ss_cold  ff_cold  ff_hot
+=================================  ======  ======  =======  =======  ======
+esd_cap: clamp pair (fF)           643.9   672.3   665.2    616.3    620.6
+cml: tail (mA)                     2.016   2.005   2.003    2.021    2.029
+cml: above saturation (mV)         167.6   108.3   115.8    227.6    223.6
+cml: gain (dB)                     6.18    6.51    7.87     7.87     4.45
+cml: pole (GHz)                    5.36    4.39    4.56     6.21     6.33
+cml: input with Miller (fF)        105.1   103.5   110.8    113.1    99.4
+cml: supply (mA)                   2.116   2.105   2.103    2.121    2.129
+term_code: code for 100 ohm        15      25      21       7        11
+term_code: DC at that code (ohm)   101.41  99.94   100.61   101.82   100.28
+term_code: code 0 at 5 GHz (ohm)   70.8    81.0    76.0     61.4     65.7
+term_code: code 31 at 5 GHz (ohm)  72.0    82.2    77.1     62.6     66.8
+term_code: C at code 0 (fF)        118.5   116.5   118.5    122.5    119.3
+term_code: replica error           0.17%   0.14%   0.46%    0.21%    0.18%
+comp_offset: offset (mV)           0       0       0        0        0
+comp_offset: decision (ns)         1.21    1.67    1.85     0.91     0.93
+=================================  ======  ======  =======  =======  ======
 
 ``make crossings`` runs each block's bench and the trim, ac and receiver
 benches, each bench's three runs in turn and the seven benches side by side, at
 the crossings of benches/crossings.toml: ss_lowpass_cold (ss, low passives,
 -40 C, 1.62 V), ff_highpass_hot (ff, high passives, 125 C, 1.98 V) and
-ff_lowpass_hot_low (ff, low passives, 125 C, 1.62 V). The table is from its run
-on 2026-12-23 on the extracted, redrawn clamps, the resized coil and the
-extracted, balanced array. Every row is met. The low-passive, cold crossing is
-the closest for Sdd11, bandwidth and the replica, which reads 2.80% high there
-at 1.98 V. Gain is lowest at the fast, hot, 1.62 V crossing.
+ff_lowpass_hot_low (ff, low passives, 125 C, 1.62 V). The block rows are from
+its run on 2026-12-23 on the redrawn clamps and the resized coil. The term_code,
+trim, ac and receiver rows were rerun by hand the same day after the trials
+were held for two cycles, the replica's switch error was centred and the pad
+drive was set, each bench's three crossings at once. Every row is met. The
+low-passive, cold crossing is the closest for Sdd11, bandwidth and the
+replica, which reads 1.83% high there at 1.98 V. Gain is lowest at the fast,
+hot, 1.62 V crossing.
 
 ================================  ===============  ===============  ==================
 Figure                            ss_lowpass_cold  ff_highpass_hot  ff_lowpass_hot_low
@@ -397,24 +432,24 @@ Clamp pair (fF)                   665.2            620.6            634.0
 Tail (mA), above saturation (mV)  2.004, 117.5     2.028, 220.5     2.019, 203.4
 Stage gain (dB), pole (GHz)       5.69, 6.22       6.50, 4.73       3.83, 6.41
 Offset (mV), decision (ns)        0, 1.86          0, 0.93          0, 1.21
-term_code: code, replica error    7, 1.23%         27, 0.68%        11, 0.90%
-Trimmed at 1.62 V (ohm), code     99.32, 7         99.71, 27        100.27, 11
-Trimmed at 1.98 V (ohm), code     98.03, 8         99.73, 27        100.29, 11
-Sdd11 (dB)                        -14.76           -18.08           -15.72
-Gain (dB), bandwidth (GHz)        5.15, 3.41       5.97, 3.70       3.30, 3.70
+term_code: code, replica error    6, 0.42%         26, 0.14%        11, 0.18%
+Trimmed at 1.62 V (ohm), code     101.52, 6        101.30, 26       100.27, 11
+Trimmed at 1.98 V (ohm), code     100.05, 7        101.32, 26       100.29, 11
+Sdd11 (dB)                        -14.75           -18.08           -15.72
+Gain (dB), bandwidth (GHz)        5.16, 3.40       5.98, 3.70       3.30, 3.70
 Real part at 3 GHz (ohm)          95.8             90.8             95.8
-Mode conversion Scd11 (dB)        -67.0            -64.9            -66.6
-Eye at 6 Gb/s, centre (mV)        242.6, 227.0     359.3, 325.5     218.8, 203.1
-Bit errors, supply current (mA)   0, 2.104         0, 2.128         0, 2.119
-Pad swing (mVppd)                 256.6            233.6            251.8
+Mode conversion Scd11 (dB)        -66.6            -64.7            -66.6
+Eye at 6 Gb/s, centre (mV)        230.9, 215.8     344.2, 311.2     210.4, 195.3
+Bit errors, supply current (mA)   0, 2.108         0, 2.130         0, 2.120
+Pad settled, swing (mVppd)        196.4, 247.4     203.4, 225.2     197.7, 241.8
 ================================  ===============  ===============  ==================
 
 ``make mismatch-worst`` runs 30 fixed-seed mismatch samples of the trim bench
-at ss_cold and 1.98 V, where the replica's switches have least overdrive. On
-the extracted array, in a run made before the buses were balanced and the
-clamps redrawn, the trimmed termination spans 96.85 to 100.26 ohm (sigma
-0.88 ohm) at codes 22 to 24 and the replica's error 1.52 to 4.08%. In CI's run
-on the redrawn clamps, 30 samples at tt span 99.25 to 101.54 ohm.
+at ss_cold and 1.98 V, where the replica's switches have least overdrive. Its
+run on 2026-12-23 gave a trimmed termination of 98.52 to 100.33 ohm (mean
+98.96, sigma 0.59 ohm) at codes 22 and 23, a replica error of 0.99 to 3.08%
+and settle_mv of 0.17 to 0.20 mV. In CI's run, 30 samples at tt span 99.32 to
+101.65 ohm.
 
 Run time
 ~~~~~~~~
@@ -422,15 +457,15 @@ Run time
 The receiver benches give the transient a maximum step of 50 ps, with the data
 drive's PWL corners as breakpoints, so the step closes in around each data
 edge. They are allowed 20 minutes a run and print the analysis time and
-accepted time points at the end of their logs. One extracted receiver run at
-ss_cold took 109 s of ngspice, 141 s with its extraction (about 2.3 minutes),
-in ``signoff sim`` on 2026-12-23 with two runs at once on 8 cores (``nproc``),
-before the buses were balanced and the clamps redrawn, and peaked at 0.9 GB,
-which ngspice counts as library pages. Two flow bench runs in ``signoff sim``,
-limited to two threads beside other jobs, took 130 s and 136 s of wall time,
-and one within CI on 2026-12-23 took 69 s. The model bench takes about 40 s of
-one core a corner, about 2.2 minutes in ``signoff sim`` with its extraction, on
-8 cores shared with other runs. CI's wall time is in the README.
+accepted time points at the end of their logs. In CI's run on 2026-12-23 on 8
+cores (``nproc``) each extracted receiver run took 252 to 348 s of ngspice
+beside the other benches, with about 9,200 accepted time points, and in
+``signoff sim`` the same day, five at once, 161 to 179 s. A run peaks at about
+0.9 GB, which ngspice counts as library pages. Two flow bench runs in ``signoff
+sim``, limited to two threads beside other jobs, took 130 s and 136 s of wall
+time, and one within CI on 2026-12-23 took 69 s. The model bench takes about 40
+s of one core a corner, about 2.2 minutes in ``signoff sim`` with its
+extraction, on 8 cores shared with other runs. CI's wall time is in the README.
 
 Trim logic flow
 ---------------
@@ -438,10 +473,12 @@ Trim logic flow
 stoic_sar is placed and routed by the stock OpenROAD-flow-scripts Makefile for
 sky130hd through ``flow/run.sh``, ``flow/config.mk`` and
 ``flow/stoic_sar.sdc``. ``make flow`` and the flow bench (``signoff sim
-signoff/stoic.toml flow``) run it and print the worst setup and hold slack and
-the router's final violation count. The only additions to the stock flow are
-the port buffer and a hook writing the worst slack at each corner to
-``6_corner_slack.rpt``.
+signoff/stoic.toml flow``) run it and print the worst setup and hold slack, the
+router's final violation count and the worst arrival at an output port after
+the clock edge (output_delay_ns). The only additions to the stock flow are the
+port buffer and a hook writing the worst slack at each corner to
+``6_corner_slack.rpt`` and the worst output path at each corner to
+``6_output_arrival.rpt``.
 
 The flow times two library corners in one session (CORNERS = slow fast), and
 repairs hold with a margin of 0.1 ns (HOLD_SLACK_MARGIN). The slow corner is
@@ -464,36 +501,33 @@ Input driver  sky130_fd_sc_hd__buf_2
 Die and core  50 um by 50 um, core 40 um by 40 um
 ============  =================================================================
 
-The results come from the flow bench on 2026-12-23, timed on the routed layout
-with the parasitics of the flow's own OpenRCX run, one set for both corners
-rather than a maximum and a minimum RC corner.
+The results come from the flow bench in CI's ``signoff run signoff/stoic.toml``
+on 2026-12-23, timed on the routed layout with the parasitics of the flow's own
+OpenRCX run, one set for both corners rather than a maximum and a minimum RC
+corner.
 
 =======================================  ========  ========
 Figure                                   Slow      Fast
 =======================================  ========  ========
-Worst setup slack                        0.666 ns  2.333 ns
-Worst hold slack                         0.902 ns  0.273 ns
+Worst setup slack                        0.735 ns  2.353 ns
+Worst hold slack                         0.881 ns  0.269 ns
+Worst output arrival after the edge      2.265 ns  0.648 ns
 Detailed routing violations              0
 Slew, capacitance and fanout violations  0
-Standard cell area                       591 um^2
+Standard cell area                       584 um^2
 =======================================  ========  ========
 
-The 60 instances are 12 flip-flops, 18 logic gates, 9 port buffers, one repair
-buffer, four clock tree cells and 16 tap cells. The binding setup path is
+The 60 instances are 12 flip-flops, 18 logic gates, ten port and repair
+buffers, four clock tree cells and 16 tap cells. The binding setup path is
 code[4] to its port at the slow corner, where the set flip-flop that resets it
-to 1 takes 1.37 ns from clock to Q behind 0.56 ns of clock tree, and the output
-arrives 2.33 ns after the edge.
+to 1 takes 1.34 ns from clock to Q behind 0.55 ns of clock tree.
 
 In the receiver and trim benches stoic_sar runs as Verilator-compiled logic
 through ngspice's d_cosim, with adc_bridge and dac_bridge models at 0.6 and
-1.0 V input thresholds and 50 ps output edges. The co-simulated search drives
-its outputs 0.1 ns after the clock edge.
-
-The 3 ns output budget rests on a hand run of the trim bench at ss_cold and
-1.62 V in two scratch copies of the project, one with the d_cosim model's delay
-at 100 ps and one at 3 ns (``signoff sim -j 1 signoff/stoic.toml trim --corner
-ss_cold --at vdd=1.62 --samples 0``). Both trimmed to code 22 and 98.98 ohm.
-The other corners were not run with the later outputs.
+1.0 V input thresholds and 50 ps output edges. The d_cosim model delays the
+search's outputs by 2.27 ns, the routed logic's worst output arrival rounded
+up, at every corner, and the flow_output_delay row fails if the routed logic
+becomes slower than that.
 
 Model
 -----
@@ -535,29 +569,19 @@ the module agrees with ngspice's L and K elements within 1e-6 in .ac and in a
 transient with a 30 ps step. Every module is continuous-time and uses none of
 cross, timer, transition, idtmod and absdelay.
 
-The model bench (``model`` in signoff/stoic.toml, benches/model.py) makes its
-block runs at its corner on the netlists that signoff supplies, with the coil
-from its schematic, and stoic/fit.py fits the parameters, which the bench
-writes as .model cards to model.inc in its run folder. The termination runs
-drive the gates through the kit inverters as in stoic_rx. DC at every code with
-a 10 uA differential current gives G0 and each g_i / (1 + s_i) by linear least
-squares, and .ac from 100 MHz to 20 GHz at codes 0 and 31 and the code nearest
-100 ohm gives one s, one tau and c_end by least squares on the admittance. One
-s and one tau serve every branch, because the poly, the switch and its junction
-all scale with the bit's weight, and the fitted g_i are binary within 0.1% at
-every corner. The coil alone, driven through 50 ohm at each node in turn from
-100 MHz to 20 GHz, gives c_a, c_ct and c_b from the row sums of the nodal
-admittance, then l, k, r and c_bridge by least squares. c_clamp is fitted
-behind 50 ohm at 1.1 V from 100 MHz to 5 GHz. The gain stage, loaded by its
-copy and driven through 25 ohm at 1.1 V, gives gain at 10 MHz, pole as the
--3 dB frequency, r_out from the differential output impedance, c_in over 10 MHz
-to 5 GHz and i_tail from the operating point.
-
-The bench then runs the model's pad-to-output .ac and the transistors'
-(stoic_rx_core, as the ac bench runs it) at the code nearest 100 ohm, with the
-ac bench's 50 ohm ports, 50 fF pads and gain and bandwidth definitions, and
-prints ``bw_err_pct`` = 100 (model / transistors - 1). A missing file, a failed
-fit or an ngspice error stops it.
+The model bench (benches/model.py) makes block runs at its corner on the
+netlists that signoff supplies, and stoic/fit.py fits the parameters into
+.model cards (model.inc in its run folder). DC at every code gives G0 and each
+g_i / (1 + s_i) by linear least squares, and .ac to 20 GHz at codes 0, 31 and
+the code nearest 100 ohm gives one s, one tau and c_end, since the poly, the
+switch and its junction all scale with the bit's weight. The coil, driven
+through 50 ohm at each node in turn, gives its capacitances from the nodal
+admittance's row sums and then l, k, r and c_bridge. c_clamp is fitted behind
+50 ohm at 1.1 V, and the gain stage, loaded by its copy and driven through
+25 ohm, gives gain, pole, r_out, c_in and i_tail. The bench then runs the
+model's pad-to-output .ac and the transistors' (stoic_rx_core as the ac bench
+runs it) at the code nearest 100 ohm and prints ``bw_err_pct`` = 100 (model /
+transistors - 1). A missing file, a failed fit or an ngspice error stops it.
 
 Results
 ~~~~~~~
@@ -588,7 +612,9 @@ Sdd11, model (dB)                 -16.8   -19.6   -17.8    -14.3    -15.4
 Sdd11, transistors (dB)           -16.6   -19.2   -17.5    -14.3    -15.4
 ================================  ======  ======  =======  =======  ======
 
-The code nearest 100 ohm is term_code's, and the fitted c_clamp and i_tail
+The model bench runs at the code nearest 100 ohm from its own sweep of a leg,
+one above the search's at tt and ff_cold (16 and 8 against 15 and 7), because
+the search follows the replica's switch error. The fitted c_clamp and i_tail
 equal the esd_cap and cml figures, at every corner to the rounding shown. The
 coil's fit returns its schematic values at every corner (l = 859 pH, k = 0.333,
 r = 3.37 ohm, c_a = c_b = 64 fF, c_ct = 167 fF with the wire load), and only
@@ -606,8 +632,8 @@ These records are too long for CI. ``make model-params`` runs the model bench
 at the five corners, and ``make records`` (``record-codes``, ``record-drift``,
 ``record-rext``, ``record-sdd11``) runs the model alone on each corner's .model
 cards into build/records, failing after the table when a result misses its
-limit. The trim is modelled as the code nearest the target, since the replica's
-half-LSB offset makes the search round to it, without the replica's own errors,
+limit. The trim is modelled as the code nearest the target, which the replica's
+half-LSB offset makes the search find, without the replica's own errors,
 mismatch or the comparator's offset. The records were last run with the earlier
 clamps and coil, and their figures are in the design review under Design
 history.
@@ -660,8 +686,17 @@ Design failures
 - Sample on a breakpoint. linearize misread a sample on a clock breakpoint,
   giving offsets off the ramp grid, so the bench averages either side.
 - ngspice control language. In a ``let`` line ``>`` is output redirection, so
-  comparisons use ``gt``. A failed ``meas`` keeps its last value, so the
-  benches ``unlet`` first and stop on a failure.
+  comparisons use ``gt``. A failed ``meas`` keeps its last value, which the
+  comparator bench took as a decision delay. Measures now start from -1, and
+  the bench quits with status 1 on a missing decision.
+- Trials unsettled at the routed logic's delay. With outputs 2.34 ns late and
+  one cycle a trial, the bit-4 bus was still turning off at the decision at
+  ff_hot and 1.62 V, 37 mV short, and the search ended at 109.4 ohm. Each later
+  trial is now held for two cycles (design review, H1).
+- Replica switch error not centred. A 5.3 um fifth unit left the switch error
+  at -0.20 to +1.77%, and the trim sat low. The unit is now 5.0 um.
+- Pad drive above the eye's condition. 400 mVppd open circuit settled at
+  206.6 mVppd at the pads (tt). The drive is now 384 mVppd (390 at 8 Gb/s).
 - Receiver step held at 5 ps. ``tran 5p`` with no maximum step held 5 ps
   through the trim, and extracted receiver runs set CI's time. The step now
   grows to 50 ps.

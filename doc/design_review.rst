@@ -18,7 +18,7 @@ Design review
      - A nor2b cell clocks the comparator with the inverse of cal_clk while
        cmp_en is high, so it evaluates after 10 ns of settling. Bridge delays
        are set.
-     - The trim bench ends at code 16 at tt, the code at which the term_code
+     - The trim bench ends at code 15 at tt, the code at which the term_code
        bench's sweep of the replica crosses 400 ohm. The logic bench checks
        that every decision is taken on its own trial code.
    * - R2
@@ -29,11 +29,10 @@ Design review
        combined models), the replica's fixed branch half an LSB weaker, and
        the trim rows run at both supply ends.
      - term_trimmed at 1.62 V and 1.98 V at every corner, extracted array.
-       The trim bench prints replica_error_pct: 0.69 to 1.06% at the corners'
-       own supplies and 2.61% at ss_cold and 1.98 V, 0.1% over the 2.5% that
-       the budget allows with the deliberate half LSB, where the search trims
-       to 97.2 ohm. stoic_term's own row holds it between 0.4% and 2.5% at
-       tt, ss_cold and ff_hot.
+       The trim bench prints replica_error_pct: 0.13 to 0.46% and 1.99% at
+       ss_cold and 1.98 V, where the search trims to 98.75 ohm, with the
+       switch error centred (H2). stoic_term's own row holds the replica
+       error between -0.8% and 1.2% at tt, ss_cold and ff_hot.
    * - R3
      - Kickback of about 30 fC with 1 pF on ext only left 2.5 to 3 mV of
        differential error across the capacitor corners.
@@ -178,7 +177,7 @@ Design review
      - low
      - Budgeted within the 6%.
      - mismatch-worst: 30 samples of the trim bench at ss_cold and 1.98 V,
-       96.85 to 100.26 ohm.
+       98.52 to 100.33 ohm (``signoff sim``, 2026-12-23, after H2).
    * - P1
      - With 200 ohm on ext only, a 45 fC kick moved ext and rep unequally, a
        7.5 mV differential step of one sign.
@@ -261,6 +260,60 @@ Design review
        916.5 fF, plus 5% of that C_L, 690 fF. The coil was resized once for
        the redrawn pair (3 turns, 207 um, 2.297 nH).
      - esd_cap row (616 to 672 fF), sdd11 and bandwidth rows.
+   * - G5
+     - The eye's condition is 200 mVppd at the pad, but 400 mVppd open
+       circuit behind 50 ohm a side into an input of about 108 ohm at DC
+       settled at 206.6 mVppd at tt, so the eye was read on 3% more swing.
+     - medium
+     - The PRBS sources are 384 mVppd open circuit (390 mVppd at 8 Gb/s,
+       whose shorter runs settle less far). stoic.eye reads the pads'
+       differential voltage 0.02 UI before the end of each of PRBS7's longest
+       runs and prints pad_settled_mv beside the peak-to-peak pad_ppd_mv.
+     - receiver and receiver_8g at every corner: pad_settled_mv 198.5 to
+       201.6 mVppd at 6 Gb/s in CI, 197.0 to 203.7 at 8 Gb/s in ``signoff
+       sim``. The eye at ff_hot fell from 233.7 to 224.9 mV.
+   * - G7
+     - R_ext returns at the bench's vtap node and the replica at the on-chip
+       tap, so the replica's 1 mA through the vtap pin is an offset that no
+       budget carried, nor the calibration currents' mismatch.
+     - low
+     - Both are in the notes' error budget (0.1% for 0.5 ohm within the
+       0.6% share, 0.5% for the currents), and the datasheet states the
+       Kelvin return and the 0.5% match.
+     - reading the datasheet's operating conditions and the notes' budget.
+   * - G8
+     - The comparator bench did not reset the decision delay before a
+       measure, so a failed one kept the previous cycle's value, and a
+       missing flip only printed a message while ngspice exited 0.
+     - medium
+     - Each time measure starts from -1 and is tested, and a missing flip or
+       decision quits with status 1.
+     - comp_offset bench. Copies outside the repository with a ramp that
+       never crosses and with a 0.1 ns decision window exited 1, and
+       ``signoff sim ... comp_offset --corner tt`` reported the failure; the
+       unchanged bench gave the same offset and decision time as before
+       (2026-12-23).
+   * - G9
+     - The co-simulated search drove its outputs 100 ps after the clock,
+       while the routed logic takes over 2 ns, and the 3 ns output budget
+       rested on one hand run.
+     - medium
+     - The flow writes each corner's worst output arrival, which the flow
+       bench prints as output_delay_ns (2.265 ns at the slow corner). The
+       d_cosim delay is 2.27 ns in every deck, and the flow_output_delay row
+       fails if the routed logic becomes slower.
+     - flow_output_delay row; trim, ac and receiver rows at every corner with
+       the delay.
+   * - G10
+     - The documents contradicted one another, the noise came from a hand
+       run, the datasheet gave no block sizes, views or limits on the
+       calibration inputs, and the notes read as a history.
+     - medium
+     - A noise bench (``make blocks``). The datasheet gained block views and
+       sizes, operating conditions with limits and a caption naming each
+       plot's run. The notes became a reference manual of about 730 lines,
+       with the history in this document.
+     - reading the documents; the noise bench at five corners.
    * - G11
      - The extracted receiver runs held the step at 5 ps through the 170 ns
        of the search, 12 to 21 core-minutes each, which set CI's time.
@@ -269,6 +322,31 @@ Design review
        breakpoints, so the data edges keep a fine step.
      - One ss_cold run fell from 467 s to 109 s of ngspice; the eye at tt
        moved by 0.71 mV. CI's wall time is in the README.
+   * - H1
+     - With the search's outputs at the routed delay and one cycle a trial,
+       the replica's switches on the legs' bit-4 bus (11 pF on one inv_16)
+       had not turned off at the bit-3 decision at ff_hot and 1.62 V. The
+       comparator input was 37 mV from its settled value, and the search ended
+       at code 7, 109.4 ohm.
+     - high
+     - Tried on that corner with the outputs 2.34 ns late: drivers sized to
+       their loads (four, two and one inv_16, inv_8, inv_4 on bits 4 to 0)
+       found code 11 but left 4.5 mV (6.3 mV with the outputs 3 ns late).
+       Each later trial is now held for two cycles with the comparator idle
+       in the first, so a code settles 27.7 ns before its decision; done
+       rises 192 ns after release instead of 110 ns.
+     - trim_settle row at every corner and both supply ends: 0.06 to 0.22 mV
+       in CI against 1 mV; term_trimmed at every corner.
+   * - H2
+     - The error budget added to 6.4%, the switch share stopped at 1.6% while
+       2.6% was measured, and settling had no share.
+     - high
+     - The replica's fifth unit went from 5.3 to 5.0 um, which moves the
+       switch error from -0.20 to +1.77% to -0.97 to +1.14% over the corners
+       and both supply ends. The budget has the plan's shares, settling
+       included, with 0.1% of margin added linearly and 0.8% in quadrature.
+     - term_trimmed at both supply ends: 98.75 to 101.82 ohm in CI;
+       mismatch-worst 98.52 to 100.33 ohm; stoic_term's replica_error row.
 
 Figures are from CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, with
 the clamps, the termination array and the gain stage extracted and the
@@ -276,7 +354,8 @@ coil, the comparator and the drivers schematic, unless another run is
 named. R1 to R8 were found in the plan before design, S1 in a second reading
 of it, F1 to F10 in the first cut (read as netlists, benches and waveforms,
 and re-measured at tt with independent decks), P1 to P5 in the plan as
-changed after the first cut, and G1 to G4 and G11 in the drawn core.
+changed after the first cut, G1 to G11 in the drawn core, and H1 and H2 in
+the plan for the modes.
 
 Design history
 --------------

@@ -24,46 +24,19 @@ centre tap.
 
 ## Results
 
-The figures below come from CI's `signoff run signoff/stoic.toml` on a clean
-clone on 2026-12-23, at the corners tt (1.8 V, 27 C), ss_hot and ss_cold
-(1.62 V, 125 and -40 C, passives high) and ff_cold and ff_hot (1.98 V, -40
-and 125 C, passives low). The clamps, the termination array with its replica
-and the gain stage are simulated from their extracted layouts (capacitance
-only). The coil is its lumped model, and the comparator, its input networks
-and the gate drivers are schematics. signoff's own table marks these rows
-"met on the schematic", because not every cell is drawn.
-
-| Row | Limit | Worst | At | Typical |
-|---|---|---|---|---|
-| Termination after trim, both supply ends | 94 to 106 ohm | 97.2 ohm | ss_cold, 1.98 V | 99.5 ohm |
-| Termination after trim, 30 mismatch samples | 94 to 106 ohm | 99.25 to 101.54 ohm | tt | |
-| Termination before trim (code 10000) | reported | 84.8 and 117.0 ohm | ff_cold, ss_hot | 99.5 ohm |
-| Sdd11, 50 MHz to 5 GHz | at most -10 dB | -14.3 dB | ff_cold | -16.6 dB |
-| Gain, pad to output | at least 2 dB | 3.92 dB | ff_hot | 5.64 dB |
-| Bandwidth, pad to output | at least 3 GHz | 3.44 GHz | ff_cold | 3.58 GHz |
-| Eye, PRBS7 at 6 Gb/s, 200 mVppd at the pad | at least 150 mV | 234 mV | ff_hot | 304 mV |
-| Bit errors, PRBS7 at 6 Gb/s | 0 | 0 | every corner | 0 |
-| Supply current, calibration idle | at most 2.5 mA at tt | | | 2.11 mA |
-| Eye at 8 Gb/s (stretch) | at least 150 mV | 220 mV | ff_hot | 275 mV |
-| Sdd11 (stretch, missed) | at most -15 dB | -14.3 dB | ff_cold | |
-| Model bandwidth against transistors | within 10% | 1.07% | ff_hot | 0.91% |
-| Re Zdd at 3 GHz (reported) | none | 89.0 to 96.4 ohm | | 94.3 ohm |
-| Mode conversion Scd11 (reported) | none | -65.3 dB | ss_hot | -65.9 dB |
-| Trim logic, setup and hold slack, slow and fast | at least 0 ns | 0.67 ns and 0.27 ns | | |
-| Trim logic, routing violations | 0 | 0 | | |
-
-The eye row is read at the best sampling phase. At the centre between
-crossings the same runs give 217 mV at ff_hot and 277 mV at tt. The real
-part of the differential input at 3 GHz is 89.0 to 96.4 ohm over the
-corners, because the trim acts at DC and every off branch is back in circuit
-in band. The Sdd11 stretch row, met before the clamps were sized for the
-zap current, is missed since (-14.3 dB at ff_cold), and bandwidth fell from
-3.86 to 3.44 GHz at the same corner, because the clamp pair grew from 438
-to 644 fF at tt and C_L from 687 to 916 fF.
+CI's `signoff run signoff/stoic.toml` on a clean clone on 2026-12-23 meets
+every row of the specification at the five corners, with the clamps, the
+termination array and the gain stage simulated from their extracted layouts
+(capacitance only), the coil as its lumped model and the comparator, its
+input networks and the gate drivers as schematics. signoff's own table marks
+these rows "met on the schematic", because not every cell is drawn. The
+figures, corner by corner, are in the datasheet under Electrical
+characteristics. Of the stretch rows, the eye at 8 Gb/s is met and the
+-15 dB Sdd11 row is missed at ff_cold.
 
 The drawn blocks each pass their own configuration (DRC, LVS and one row,
 extracted): the clamp pair at most 690 fF (644 fF at tt, 672 fF at ss_hot),
-the replica's error against a leg slice 0.4 to 2.5% (0.82% at tt), and the
+the replica's error against a leg slice -0.8 to 1.2% (0.17% at tt), and the
 stage's gain at least 3 dB (4.45 dB at ff_hot).
 
 ![Eye at the gain-stage output, tt, PRBS7 at 6 Gb/s](doc/eye_tt.png)
@@ -113,7 +86,7 @@ worst setup and hold slack over the slow and fast corners and the router's
 violation count.
 
 `make blocks` runs the design benches of the clamps, gain stage,
-termination and comparator. `make crossings` runs each block's bench and
+termination and comparator, and the noise bench of the whole input. `make crossings` runs each block's bench and
 the trim, ac and receiver benches at the three crossings of process,
 passives and supply (benches/crossings.toml), and `make mismatch-worst` runs
 30 mismatch samples of the trim bench at ss_cold and 1.98 V. Their results
@@ -126,7 +99,9 @@ corner to its run folder, and `make records` reads them and records the
 termination at every code and corner, the drift of a trimmed termination
 over temperature, the trim against a 1% error of R_ext and Sdd11 against
 code at tt in build/records. A record that misses its limit makes the target
-fail after its table is written. The results are in the design notes.
+fail after its table is written. The records were last made before the
+clamps were redrawn, and their results are in the design review under
+Design history.
 
 `make datasheet-png` draws the datasheet's plots in doc/ from the ac,
 term_code, trim and receiver runs that signoff leaves in build/signoff/, by
