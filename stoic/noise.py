@@ -1,6 +1,6 @@
 import numpy as np
 
-from stoic.sparams import read_table
+from stoic.sparams import band, read_table
 
 
 def read_density(path):
@@ -25,11 +25,6 @@ def band_rms(freq, density, fmin=50e6, fmax=5e9):
     density = np.asarray(density, float)
     if freq.shape != density.shape or freq.ndim != 1:
         raise ValueError(f"expected two equal vectors, got {freq.shape} and {density.shape}")
-    slack = 1e-6
-    for edge in (fmin, fmax):
-        if not np.any(np.abs(freq / edge - 1) <= slack):
-            raise ValueError(f"no point at the band edge {edge:.4g} Hz; the data cover "
-                             f"{freq.min():.4g} to {freq.max():.4g} Hz")
-    band = (freq >= fmin * (1 - slack)) & (freq <= fmax * (1 + slack))
-    power = density[band] ** 2
-    return float(np.sqrt(np.sum(np.diff(freq[band]) * (power[1:] + power[:-1]) / 2)))
+    inside = band(freq, fmin, fmax)
+    power = density[inside] ** 2
+    return float(np.sqrt(np.sum(np.diff(freq[inside]) * (power[1:] + power[:-1]) / 2)))

@@ -112,19 +112,23 @@ def scd11(s):
     return (s[:, 0, 0] - s[:, 0, 1] + s[:, 1, 0] - s[:, 1, 1]) / 2
 
 
-def worst_db(freq, s, fmin=50e6, fmax=5e9):
-    """Largest |s| in dB over the band, whose two edges must be grid points.
-
-    An exact zero reads -300 dB rather than minus infinity.
-    """
+def band(freq, fmin=50e6, fmax=5e9):
+    """Mask of the grid points from fmin to fmax, both of which must be grid points."""
     freq = np.asarray(freq)
     slack = 1e-6
     for edge in (fmin, fmax):
         if not np.any(np.abs(freq / edge - 1) <= slack):
             raise ValueError(f"no point at the band edge {edge:.4g} Hz; the data cover "
                              f"{freq.min():.4g} to {freq.max():.4g} Hz")
-    band = (freq >= fmin * (1 - slack)) & (freq <= fmax * (1 + slack))
-    return 20 * np.log10(max(np.abs(np.asarray(s)[band]).max(), 1e-15))
+    return (freq >= fmin * (1 - slack)) & (freq <= fmax * (1 + slack))
+
+
+def worst_db(freq, s, fmin=50e6, fmax=5e9):
+    """Largest |s| in dB over the band, whose two edges must be grid points.
+
+    An exact zero reads -300 dB rather than minus infinity.
+    """
+    return 20 * np.log10(max(np.abs(np.asarray(s)[band(freq, fmin, fmax)]).max(), 1e-15))
 
 
 def zdd(z):
