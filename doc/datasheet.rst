@@ -344,9 +344,9 @@ typical is tt.
      - from the receiver transient after done
    * - Eye, PRBS7 at 8 Gb/s (mV)
      - stretch, at least 150
-     - 220
-     - 275
-     - 331
+     - 215
+     - 266
+     - 322
      - min at ff_hot
    * - Model bandwidth against transistors (%)
      - -10 to +10

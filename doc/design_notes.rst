@@ -458,7 +458,7 @@ The receiver benches give the transient a maximum step of 50 ps, with the data
 drive's PWL corners as breakpoints, so the step closes in around each data
 edge. They are allowed 20 minutes a run and print the analysis time and
 accepted time points at the end of their logs. In CI's run on 2026-12-23 on 8
-cores (``nproc``) each extracted receiver run took 252 to 348 s of ngspice
+cores (``nproc``) each extracted receiver run took 191 to 309 s of ngspice
 beside the other benches, with about 9,200 accepted time points, and in
 ``signoff sim`` the same day, five at once, 161 to 179 s. A run peaks at about
 0.9 GB, which ngspice counts as library pages. Two flow bench runs in ``signoff

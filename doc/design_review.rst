@@ -270,8 +270,8 @@ Design review
        differential voltage 0.02 UI before the end of each of PRBS7's longest
        runs and prints pad_settled_mv beside the peak-to-peak pad_ppd_mv.
      - receiver and receiver_8g at every corner: pad_settled_mv 198.5 to
-       201.6 mVppd at 6 Gb/s in CI, 197.0 to 203.7 at 8 Gb/s in ``signoff
-       sim``. The eye at ff_hot fell from 233.7 to 224.9 mV.
+       201.6 mVppd at 6 Gb/s and 197.0 to 203.7 at 8 Gb/s in CI. The eye at
+       ff_hot fell from 233.7 to 224.9 mV.
    * - G7
      - R_ext returns at the bench's vtap node and the replica at the on-chip
        tap, so the replica's 1 mA through the vtap pin is an offset that no

@@ -120,7 +120,7 @@ symbol, so a symbol's pins must keep the names, order and directions of its
 schematic's pins, which the Python tests check.
 
 CI runs `.ci/run`, which installs its packages and runs `make test`, and its
-last run, on a clean clone on 2026-12-23, took 1436 s of wall time on a
+last run, on a clean clone on 2026-12-23, took 2261 s of wall time on a
 machine with 8 cores (`nproc`).
 
 ## Layout of the repository
