@@ -49,7 +49,7 @@ rtap vtap_src vtap 0.5
 {drivers}
 * differential test current, with an .ac part
 itest tn tp dc 10u ac 1m
-xterm tp tn rep vtap vdd 0 gb4 gb3 gb2 gb1 gb0 stoic_term
+xterm tp tn rep vtap vdd 0 gb4 gb3 gb2 gb1 gb0 gb4 gb3 gb2 gb1 gb0 stoic_term
 
 .control
 set wr_singlescale

@@ -1,7 +1,8 @@
-# um, columns from their left edge, y up from the gate buses
+# um, columns from their left edge, y up from the legs' gate buses
 
 set pitch 29.6
 set gate_bus_y {0 1.2 2.4 3.6 4.8}
+set replica_bus_y {-6.0 -4.8 -3.6 -2.4 -1.2}
 set tap_bus {6.5 14.5}
 set row_centre 36.8
 set jog_levels {b1 59.0 b2 60.2 b3 61.4}
@@ -192,7 +193,8 @@ foreach kind $kinds {
     paint_stack {metal2 metal3 metal4} $ta [expr {[lindex $tap_bus 1] - 1.0}] $tb $tap_wide
     paint_stack {via2 via3} [expr {$ta + 0.2}] [expr {$tap_wide - 4.0}] [expr {$tb - 0.2}] [expr {$tap_wide - 0.2}]
 
-    # switches
+    # switches, the replica's on their own gate buses
+    set bus_y [expr {$kind eq "R" ? $replica_bus_y : $gate_bus_y}]
     foreach sw $switches {
         lassign $sw bit fingers width half xc cell
         set xc [expr {$x0 + $xc}]
@@ -203,7 +205,7 @@ foreach kind $kinds {
         set last [expr {$xc + ($fingers - 1) * 0.24 + 0.145}]
         set gate_top [expr {$yc + $width / 2.0 + 0.205}]
         set gate_bottom [expr {$yc - $width / 2.0 - 0.435}]
-        set gy [lindex $gate_bus_y $bit]
+        set gy [lindex $bus_y $bit]
 
         # gate: straps at both ends, a line down the left ring side to its bus
         draw metal1 $gx1 $gate_top $last [expr {$gate_top + 0.23}]
@@ -312,16 +314,19 @@ foreach x1 [list -0.5 $xmax] {
 }
 
 # buses, fed at the replica column
+set xm [expr {$xmax / 2.0}]
 set vdd_y [expr {$row_centre + 20.715}]
 draw metal1 $slice_left $vdd_y $slice_right [expr {$vdd_y + 0.23}]
 draw metal1 -0.5 [expr {$ring_bottom - 0.1}] [expr {$xmax + 0.5}] [expr {$ring_bottom + 0.2}]
 foreach y $gate_bus_y {
     draw metal2 [expr {$slice_left - 0.5}] $y [expr {$slice_right + 0.5}] [expr {$y + 0.6}]
 }
+foreach y $replica_bus_y {
+    draw metal2 [expr {$xm - $pitch / 2.0 - 0.5}] $y [expr {$xm + $pitch / 2.0 + 0.5}] [expr {$y + 0.6}]
+}
 foreach bus [list $tn_bus $tp_bus] {
     draw metal5 $slice_left [lindex $bus 0] $slice_right [lindex $bus 1]
 }
-set xm [expr {$xmax / 2.0}]
 paint_stack {metal2 metal3 metal4 metal5} [expr {$slice_left - 0.5}] [lindex $tap_bus 0] \
     [expr {$slice_right + 0.5}] [lindex $tap_bus 1]
 foreach {x1 x2} [list $slice_left [expr {$xm - 2.0}] [expr {$xm + 2.0}] $slice_right] {
@@ -340,7 +345,12 @@ set ports [list \
     gb3 metal2 [expr {[lindex $gate_bus_y 3] + 0.3}] \
     gb2 metal2 [expr {[lindex $gate_bus_y 2] + 0.3}] \
     gb1 metal2 [expr {[lindex $gate_bus_y 1] + 0.3}] \
-    gb0 metal2 [expr {[lindex $gate_bus_y 0] + 0.3}]]
+    gb0 metal2 [expr {[lindex $gate_bus_y 0] + 0.3}] \
+    rb4 metal2 [expr {[lindex $replica_bus_y 4] + 0.3}] \
+    rb3 metal2 [expr {[lindex $replica_bus_y 3] + 0.3}] \
+    rb2 metal2 [expr {[lindex $replica_bus_y 2] + 0.3}] \
+    rb1 metal2 [expr {[lindex $replica_bus_y 1] + 0.3}] \
+    rb0 metal2 [expr {[lindex $replica_bus_y 0] + 0.3}]]
 set index 0
 foreach {name layer y} $ports {
     box values [expr {$xm - 0.05}]um [expr {$y - 0.05}]um [expr {$xm + 0.05}]um [expr {$y + 0.05}]um

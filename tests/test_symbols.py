@@ -60,7 +60,8 @@ def test_symbols_place_and_netlist(tmp_path):
     report = done.stdout + done.stderr + (log.read_text() if log.exists() else "")
     assert done.returncode == 0, report
     assert not re.search(r"(?im)^(warning|error)", report), report
-    netlist = (tmp_path / "symbols.spice").read_text()
+    # xschem wraps long instance lines onto + continuations
+    netlist = re.sub(r"\n\+ ?", " ", (tmp_path / "symbols.spice").read_text())
 
     # every instance connects its labels in the schematic's pin order
     for number, cell in enumerate(CELLS, 1):

@@ -15,6 +15,11 @@ C {ipin.sym} -500 -160 0 0 {name=p8 lab=gb3}
 C {ipin.sym} -500 -140 0 0 {name=p9 lab=gb2}
 C {ipin.sym} -500 -120 0 0 {name=p10 lab=gb1}
 C {ipin.sym} -500 -100 0 0 {name=p11 lab=gb0}
+C {ipin.sym} -500 -80 0 0 {name=p12 lab=rb4}
+C {ipin.sym} -500 -60 0 0 {name=p13 lab=rb3}
+C {ipin.sym} -500 -40 0 0 {name=p14 lab=rb2}
+C {ipin.sym} -500 -20 0 0 {name=p15 lab=rb1}
+C {ipin.sym} -500 0 0 0 {name=p16 lab=rb0}
 T {termination, two legs of eight slices and the replica slice} -500 -400 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=RFP[39:0] L=4.93 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 2 0 {name=l1 sig_type=std_logic lab=tp}
@@ -312,7 +317,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 970 2 0 {name=l31 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 4020 1030 2 0 {name=l32 sig_type=std_logic lab=rd0}
-C {lab_pin.sym} 3980 1000 0 0 {name=l33 sig_type=std_logic lab=gb0}
+C {lab_pin.sym} 3980 1000 0 0 {name=l33 sig_type=std_logic lab=rb0}
 C {lab_pin.sym} 4020 1000 2 0 {name=l34 sig_type=std_logic lab=vdd}
 T {40 um as two 20 um fingers sharing a drain: 9% of its branch at ss, -40 C, 1.98 V (2% at tt); narrower pushes the replica past its error share} 4060 990 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 4300 200 0 0 {name=RR1A L=4.4 model=res_high_po_0p69 spiceprefix=X mult=1}
@@ -338,7 +343,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4320 970 2 0 {name=l47 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 4320 1030 2 0 {name=l48 sig_type=std_logic lab=rd1}
-C {lab_pin.sym} 4280 1000 0 0 {name=l49 sig_type=std_logic lab=gb1}
+C {lab_pin.sym} 4280 1000 0 0 {name=l49 sig_type=std_logic lab=rb1}
 C {lab_pin.sym} 4320 1000 2 0 {name=l50 sig_type=std_logic lab=vdd}
 T {80 um, nf 2: twice bit 0, same share} 4360 990 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 4600 200 0 0 {name=RR2A L=4.4 model=res_high_po_0p69 spiceprefix=X mult=1}
@@ -356,7 +361,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4620 970 2 0 {name=l57 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 4620 1030 2 0 {name=l58 sig_type=std_logic lab=rd2}
-C {lab_pin.sym} 4580 1000 0 0 {name=l59 sig_type=std_logic lab=gb2}
+C {lab_pin.sym} 4580 1000 0 0 {name=l59 sig_type=std_logic lab=rb2}
 C {lab_pin.sym} 4620 1000 2 0 {name=l60 sig_type=std_logic lab=vdd}
 T {160 um, nf 4: four times bit 0} 4660 990 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 4900 200 0 0 {name=RR3A L=4.4 model=res_high_po_0p69 spiceprefix=X mult=1}
@@ -370,7 +375,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4920 970 2 0 {name=l64 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 4920 1030 2 0 {name=l65 sig_type=std_logic lab=rd3}
-C {lab_pin.sym} 4880 1000 0 0 {name=l66 sig_type=std_logic lab=gb3}
+C {lab_pin.sym} 4880 1000 0 0 {name=l66 sig_type=std_logic lab=rb3}
 C {lab_pin.sym} 4920 1000 2 0 {name=l67 sig_type=std_logic lab=vdd}
 T {320 um, nf 8: eight times bit 0} 4960 990 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 5200 200 0 0 {name=RR4A L=4.4 model=res_high_po_0p69 spiceprefix=X mult=1}
@@ -388,6 +393,6 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5220 970 2 0 {name=l74 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 5220 1030 2 0 {name=l75 sig_type=std_logic lab=rd4}
-C {lab_pin.sym} 5180 1000 0 0 {name=l76 sig_type=std_logic lab=gb4}
+C {lab_pin.sym} 5180 1000 0 0 {name=l76 sig_type=std_logic lab=rb4}
 C {lab_pin.sym} 5220 1000 2 0 {name=l77 sig_type=std_logic lab=vdd}
 T {640 um, nf 16: sixteen times bit 0} 5260 990 0 0 0.3 0.3 {}

@@ -13,9 +13,16 @@ vg2 gb2 0 {vdd*(1-b2)}
 vg1 gb1 0 {vdd*(1-b1)}
 vg0 gb0 0 {vdd*(1-b0)}
 
+* replica gates at the same code
+vr4 rb4 0 {vdd*(1-b4)}
+vr3 rb3 0 {vdd*(1-b3)}
+vr2 rb2 0 {vdd*(1-b2)}
+vr1 rb1 0 {vdd*(1-b1)}
+vr0 rb0 0 {vdd*(1-b0)}
+
 * differential test current, with a 5 GHz part for the capacitance
 itest tn tp dc 10u ac 1m
-xterm tp tn rep vtap vdd 0 gb4 gb3 gb2 gb1 gb0 stoic_term
+xterm tp tn rep vtap vdd 0 gb4 gb3 gb2 gb1 gb0 rb4 rb3 rb2 rb1 rb0 stoic_term
 ical rep 0 1m
 rext vtap ext 400
 iext ext 0 1m

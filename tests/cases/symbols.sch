@@ -20,13 +20,18 @@ C {iopin.sym} 700 -30 0 1 {name=p8 lab=term_tp}
 C {iopin.sym} 700 -10 0 1 {name=p9 lab=term_tn}
 C {iopin.sym} 700 10 0 1 {name=p10 lab=term_rep}
 C {iopin.sym} 700 30 0 1 {name=p11 lab=term_tap}
-C {iopin.sym} 600 -90 0 0 {name=p12 lab=term_vdd}
-C {iopin.sym} 600 90 0 0 {name=p13 lab=term_vss}
-C {ipin.sym} 500 -40 0 0 {name=p14 lab=term_gb4}
-C {ipin.sym} 500 -20 0 0 {name=p15 lab=term_gb3}
-C {ipin.sym} 500 0 0 0 {name=p16 lab=term_gb2}
-C {ipin.sym} 500 20 0 0 {name=p17 lab=term_gb1}
-C {ipin.sym} 500 40 0 0 {name=p18 lab=term_gb0}
+C {iopin.sym} 600 -150 0 0 {name=p12 lab=term_vdd}
+C {iopin.sym} 600 150 0 0 {name=p13 lab=term_vss}
+C {ipin.sym} 500 -110 0 0 {name=p14 lab=term_gb4}
+C {ipin.sym} 500 -90 0 0 {name=p15 lab=term_gb3}
+C {ipin.sym} 500 -70 0 0 {name=p16 lab=term_gb2}
+C {ipin.sym} 500 -50 0 0 {name=p17 lab=term_gb1}
+C {ipin.sym} 500 -30 0 0 {name=p18 lab=term_gb0}
+C {ipin.sym} 500 30 0 0 {name=p33 lab=term_rb4}
+C {ipin.sym} 500 50 0 0 {name=p34 lab=term_rb3}
+C {ipin.sym} 500 70 0 0 {name=p35 lab=term_rb2}
+C {ipin.sym} 500 90 0 0 {name=p36 lab=term_rb1}
+C {ipin.sym} 500 110 0 0 {name=p37 lab=term_rb0}
 C {ipin.sym} 920 -20 0 0 {name=p19 lab=comp_inp}
 C {ipin.sym} 920 0 0 0 {name=p20 lab=comp_inn}
 C {ipin.sym} 920 30 0 0 {name=p21 lab=comp_clk}
