@@ -212,12 +212,73 @@ foreach {x pair load} [list -2.4 $outn_p $outn_r 2.4 $outp_p $outp_r] {
     via via2 $x [expr {([lindex $load 0] + [lindex $load 1]) / 2}] 0.5 0.4
 }
 
+# power-down switches right of the keeper: MPD, then the en inverter MEN and MEP
+set xd 28.8
+set xn 31.6
+set xe 34.4
+device sky130_fd_pr__nfet_01v8 MPD $xd $ym {w 1 l 0.15 nf 1 guard 1}
+device sky130_fd_pr__nfet_01v8 MEN $xn $ym {w 0.42 l 0.15 nf 1 guard 1}
+device sky130_fd_pr__pfet_01v8 MEP $xe $ym {w 0.84 l 0.15 nf 1 guard 1}
+
+# sources tied to their rings in local interconnect, drains out to the left in metal 1
+foreach x [list $xd $xn $xe] {
+    rect li [expr {$x + 0.2}] [expr {$ym - 0.1}] [expr {$x + 0.8}] [expr {$ym + 0.1}]
+    rect viali [expr {$x + 0.705}] [expr {$ym - 0.5}] [expr {$x + 0.875}] [expr {$ym + 0.5}]
+    rect metal1 [expr {$x + 0.645}] [expr {$ym - 0.56}] [expr {$x + 0.935}] [expr {$ym + 0.56}]
+}
+rect metal1 [expr {$xd - 1.65}] [expr {$ym + 0.1}] [expr {$xd - 0.2}] [expr {$ym + 0.5}]
+foreach x [list $xn $xe] {
+    rect metal1 [expr {$x - 1.45}] [expr {$ym - 0.2}] [expr {$x - 0.2}] [expr {$ym + 0.2}]
+    via via1 [expr {$x - 1.3}] $ym
+}
+
+# MPD's drain onto the keeper's ibias riser
+via via1 [expr {$xd - 1.5}] [expr {$ym + 0.35}]
+rect metal2 [expr {$xk + 0.9}] [expr {$ym + 0.2}] [expr {$xd - 1.32}] [expr {$ym + 0.6}]
+
+# vss line on under the replicas, rings of MPD and MEN down to it
+rect metal2 18.9 [lindex $vss_m 0] [expr {$xn + 1.0}] [expr {[lindex $vss_m 0] + 1.5}]
+foreach x [list $xd $xn] {
+    rect metal1 [expr {$x + 0.645}] [expr {[lindex $vss_m 0] + 0.05}] [expr {$x + 0.935}] [expr {$ym + 0.56}]
+    cut via1 [expr {$x + 0.66}] [expr {[lindex $vss_m 0] + 0.1}] [expr {$x + 0.92}] [expr {[lindex $vss_m 0] + 1.4}]
+}
+
+# unused gate contacts grown to metal 1's minimum area
+rect metal1 [expr {$xd - 0.145}] [expr {$ym + 0.66}] [expr {$xd + 0.145}] [expr {$ym + 0.95}]
+rect metal1 [expr {$xn - 0.145}] [expr {$ym - 0.66}] [expr {$xn + 0.145}] [expr {$ym - 0.37}]
+rect metal1 [expr {$xe - 0.145}] [expr {$ym - 0.915}] [expr {$xe + 0.145}] [expr {$ym - 0.625}]
+
+# en_n from the inverter's drains to MPD's gate, below the rings
+set enn_y [expr {$ym - 1.9}]
+rect metal1 [expr {$xd - 0.145}] [expr {$enn_y - 0.13}] [expr {$xd + 0.145}] [expr {$ym - 0.66}]
+via via1 $xd $enn_y
+rect metal2 [expr {$xd - 0.18}] [expr {$enn_y - 0.2}] [expr {$xe - 1.12}] [expr {$enn_y + 0.2}]
+foreach x [list $xn $xe] {
+    rect metal2 [expr {$x - 1.48}] [expr {$enn_y - 0.2}] [expr {$x - 1.12}] [expr {$ym + 0.18}]
+}
+
+# en on both inverter gates, above the rings
+set en_y [list [expr {$ym + 1.55}] [expr {$ym + 1.95}]]
+foreach {x top} [list $xn 0.37 $xe 0.625] {
+    rect metal1 [expr {$x - 0.145}] [expr {$ym + $top}] [expr {$x + 0.145}] [expr {$ym + 1.88}]
+    via via1 $x [expr {$ym + 1.75}]
+}
+rect metal2 [expr {$xn - 0.18}] [lindex $en_y 0] [expr {$xe + 0.18}] [lindex $en_y 1]
+
+# MEP's ring and source up to the vdd line of the loads
+set xv [expr {$xe + 1.5}]
+rect metal1 [expr {$xe + 0.8}] [expr {$ym - 0.2}] [expr {$xv + 0.2}] [expr {$ym + 0.2}]
+via via1 $xv $ym
+rect metal2 [expr {$xv - 0.18}] [expr {$ym - 0.18}] [expr {$xv + 0.18}] [lindex $vdd_r 1]
+rect metal2 9.5 [expr {[lindex $vdd_r 1] - 0.4}] [expr {$xv + 0.18}] [lindex $vdd_r 1]
+
 # ports in the schematic's order
 set i 0
 foreach {name x line use} [list \
         inp [expr {-$xq - 1.2}] $inp_y signal inn [expr {$xq + 1.2}] $inn_y signal \
         outp -8.0 $outp_r signal outn -8.0 $outn_r signal \
-        ibias 0.0 $ibias_y signal vdd 0.0 $vdd_r power vss 0.0 $vss_m ground] {
+        ibias 0.0 $ibias_y signal en [expr {($xn + $xe) / 2}] $en_y signal \
+        vdd 0.0 $vdd_r power vss 0.0 $vss_m ground] {
     set y [expr {([lindex $line 0] + [lindex $line 1]) / 2}]
     box values [expr {$x - 0.2}]um [expr {$y - 0.2}]um [expr {$x + 0.2}]um [expr {$y + 0.2}]um
     label $name c metal2
