@@ -135,8 +135,8 @@ vsp srcp cm dc 0 ac 0.5
 vsn srcn cm dc 0 ac -0.5
 rsp srcp inp 25
 rsn srcn inn 25
-xdut inp inn outp outn ibias vdd_stage 0 stoic_cml
-xload outp outn loadp loadn ibias_load vload 0 stoic_cml
+xdut inp inn outp outn ibias vdd_stage vdd_stage 0 stoic_cml
+xload outp outn loadp loadn ibias_load vload vload 0 stoic_cml
 
 * differential test current into the outputs
 iout outn outp dc 0 ac 0

@@ -1,4 +1,4 @@
-STOIC gain stage: gain, output pole, input capacitance and tail headroom, loaded by its copy
+STOIC gain stage: gain, output pole, input capacitance, tail headroom and power-down current, loaded by its copy
 
 .param vdd=1.8 vload=1.8
 vdd vdd 0 {vdd}
@@ -16,8 +16,13 @@ vsn srcn cm dc 0 ac -0.5
 rsp srcp inp 25
 rsn srcn inn 25
 
-xdut inp inn outp outn ibias vdd_stage 0 stoic_cml
-xload outp outn loadp loadn ibias_load vload 0 stoic_cml
+xdut inp inn outp outn ibias vdd_stage vdd_stage 0 stoic_cml
+xload outp outn loadp loadn ibias_load vload vload 0 stoic_cml
+
+* a second stage in power-down, en low and ibias off, on its own supply
+voff vdd_off 0 {vdd}
+ibias_off vdd_off ibias_off 0
+xoff cm cm offp offn ibias_off 0 vdd_off 0 stoic_cml
 
 * copy of MT held at the tail's gate and drain voltages
 * Devices inside an extracted cell are renumbered, so the saturation voltage is read from this copy.
@@ -33,7 +38,8 @@ let cml_idd_ma = -1000*i(vdd)
 let tail_ma = 1000*i(vtail)
 let tail_v = v(xdut.tail)
 let tail_margin_mv = 1000*(tail_v - @m.xsense.msky130_fd_pr__nfet_01v8[vdsat])
-print cml_idd_ma tail_ma tail_v tail_margin_mv
+let cml_pd_ua = -1e6*i(voff)
+print cml_idd_ma tail_ma tail_v tail_margin_mv cml_pd_ua
 ac dec 40 10meg 40g
 let gain = vdb(outp, outn) - vdb(inp, inn)
 meas ac cml_gain_db find gain at=10meg

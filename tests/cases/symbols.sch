@@ -39,5 +39,6 @@ C {ipin.sym} 1220 0 0 0 {name=p27 lab=cml_inn}
 C {opin.sym} 1380 -20 0 1 {name=p28 lab=cml_outp}
 C {opin.sym} 1380 0 0 1 {name=p29 lab=cml_outn}
 C {iopin.sym} 1220 30 0 0 {name=p30 lab=cml_ibias}
+C {ipin.sym} 1220 40 0 0 {name=p33 lab=cml_en}
 C {iopin.sym} 1300 -70 0 0 {name=p31 lab=cml_vdd}
 C {iopin.sym} 1300 70 0 0 {name=p32 lab=cml_vss}
