@@ -13,6 +13,7 @@ SMOKE_DECK = ROOT / "tests" / "cases" / "sar_cosim.cir"
 # targets written into the smoke deck's target source
 SMOKE_FIRST_TARGET = 9
 SMOKE_SECOND_TARGET = 22
+SMOKE_TRACK_TARGET = 25
 
 
 def tool(name):
@@ -47,6 +48,15 @@ def test_search_bench_catches_inverted_comparator(tmp_path):
     assert result.returncode != 0, output
 
 
+def test_search_bench_hysteresis(tmp_path):
+    result = run_bench(tmp_path, "stoic_sar_tb.sv", "stoic_sar_tb")
+    output = result.stdout + result.stderr
+    assert figure(output, "failures") == 0, output
+    assert result.returncode == 0, output
+    steps = figure(output, "random_steps")
+    assert 1 <= steps and 10 * steps < figure(output, "two_search_steps"), output
+
+
 def test_lint():
     result = subprocess.run(
         [tool("verilator"), "--lint-only", "-Wall", "--top-module", "stoic_sar_cosim",
@@ -76,3 +86,10 @@ def test_cosim_smoke(tmp_path):
     assert figure(output, "done_first") == 1, output
     assert figure(output, "code") == SMOKE_SECOND_TARGET, output
     assert figure(output, "done") == 1, output
+
+    # two searches toward the third target: one holds the legs, the second steps them by one
+    assert figure(output, "cal_on_searching") == 1, output
+    assert figure(output, "code_one_search") == SMOKE_SECOND_TARGET, output
+    assert figure(output, "code_tracked") == SMOKE_SECOND_TARGET + 1, output
+    assert figure(output, "rcode_tracked") == SMOKE_TRACK_TARGET, output
+    assert figure(output, "cal_on_tracked") == 0, output
