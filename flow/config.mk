@@ -16,13 +16,15 @@ export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-export DIE_AREA = 0 0 50 50
-export CORE_AREA = 5 5 45 45
+export DIE_AREA = 0 0 70 70
+export CORE_AREA = 5 5 65 65
 
 # port buffers
 # buffer_ports picks clkdlybuf4s15_1, a delay cell, which can't drive the
-# gate drivers' 40 fF within the outputs' slew limit.
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+# gate drivers' 80 fF within the outputs' slew limit. buf_4 can't either at
+# the slow corner (0.48 ns against 0.3 ns), and the resizer leaves port
+# buffers as they are.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_8
 
 # worst slack at each corner
 export POST_FINAL_REPORT_TCL = $(PROJECT_DIR)/flow/corner_slack.tcl

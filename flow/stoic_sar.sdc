@@ -5,8 +5,8 @@ set_timing_derate -late 1.05
 
 # boundary
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
-# an inv_16 gate driver and its wiring, the largest load
-set_load 0.04 [all_outputs]
+# a code bit's gate drivers, about two clkinv_16 (75 fF), and their wiring, the largest load
+set_load 0.08 [all_outputs]
 # the trim bench drives the gate drivers with 50 ps edges, so slow ones would add delay it never saw
 set_max_transition 0.3 [all_outputs]
 
@@ -14,8 +14,15 @@ set_max_transition 0.3 [all_outputs]
 set_input_delay -clock cal_clk -max 12.5 [get_ports cmp]
 set_input_delay -clock cal_clk -min 10.5 [get_ports cmp]
 
-# the first edge after rst_n rises changes only cmp_en, so a release on either side of an edge delays the search by one cycle
+# the first edge after rst_n rises changes only cmp_en (cal_on with en low) and the track synchroniser, so a release on either side of an edge delays the search by one cycle
 set_false_path -from [get_ports rst_n]
+
+# track passes two flip-flops before its edge is taken
+set_false_path -from [get_ports track]
+
+# en is taken on the first edge that sees it, so the system must change it in step with cal_clk, within half a cycle
+set_input_delay -clock cal_clk -max 10 [get_ports en]
+set_input_delay -clock cal_clk -min 0 [get_ports en]
 
 # outputs are due 3 ns after the rising edge: with the search's outputs 3 ns late, the trim bench finds the same code at ss_cold
 set_output_delay -clock cal_clk -max 17 [all_outputs]
