@@ -16,11 +16,13 @@ SEARCH = """\
 .include {netlist}
 .include {rx}
 .include {fixture}
+.include {calibration}
+.include {idle}
 .param vload={vload}
 cpadp padp 0 50f
 cpadn padn 0 50f
-xdut padp padn outp outn vdd 0 vtap ibias rep ext cal_clk rst_n done code4 code3 code2 code1 code0 tp tn stoic_rx
-xload outp outn loadp loadn ibias_load vload 0 stoic_cml
+xdut padp padn outp outn vdd 0 vtap ibias rep ext cal_clk rst_n en track done cal_on code4 code3 code2 code1 code0 tp tn stoic_rx
+xload outp outn loadp loadn ibias_load vload vload 0 stoic_cml
 .tran 50p 260n
 .meas tran code find par('(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4))/v(vdd)') at=255n
 .meas tran done_level find par('v(done)/v(vdd)') at=255n
@@ -46,6 +48,8 @@ PORTS = """\
 .include {netlist}
 .include {rx}
 .include {fixture}
+.include {calibration}
+.include {idle}
 .param vload={vload}
 
 * comparator idle: cal_clk and the calibration currents sit at their t = 0 levels
@@ -53,8 +57,9 @@ vcmp_en cmp_en 0 0
 {code_sources}
 
 """ + PAD_PORTS + """
-xcore padp padn outp outn vdd 0 vtap ibias rep ext cal_clk cmp_en cmp code4 code3 code2 code1 code0 tp tn stoic_rx_core
-xload outp outn loadp loadn ibias_load vload 0 stoic_cml
+xcore padp padn outp outn vdd 0 vtap ibias en rep ext cal_clk cmp_en cmp
++ rcode4 rcode3 rcode2 rcode1 rcode0 code4 code3 code2 code1 code0 tp tn stoic_rx_core
+xload outp outn loadp loadn ibias_load vload vload 0 stoic_cml
 
 .control
 set wr_singlescale
@@ -109,6 +114,7 @@ def deck_names(folder):
     (folder / "stoic_rx.spice").write_text(rx)
     return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
             "rx": folder / "stoic_rx.spice", "fixture": ROOT / "benches/rx_bench.inc",
+            "calibration": ROOT / "benches/rx_cal.inc", "idle": ROOT / "benches/rx_idle.inc",
             "vload": os.environ["SIGNOFF_VLOAD"]}
 
 
@@ -121,8 +127,9 @@ def power_up_code(folder, names):
 
 
 def code_sources(code):
-    """Sources that hold the code pins at a fixed code, for PORTS."""
-    return "\n".join(f"vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5))
+    """Sources that hold the legs' and the replica's code pins at a fixed code, for PORTS."""
+    return "\n".join(f"v{name}{bit} {name}{bit} 0 {{vdd*{(code >> bit) & 1}}}"
+                     for name in ("code", "rcode") for bit in range(5))
 
 
 def main():

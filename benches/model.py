@@ -18,11 +18,7 @@ vcode3 code3 0 0
 vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
-xdrv4 code4 0 0 vdd vdd gb4 sky130_fd_sc_hd__inv_16
-xdrv3 code3 0 0 vdd vdd gb3 sky130_fd_sc_hd__inv_16
-xdrv2 code2 0 0 vdd vdd gb2 sky130_fd_sc_hd__inv_8
-xdrv1 code1 0 0 vdd vdd gb1 sky130_fd_sc_hd__inv_4
-xdrv0 code0 0 0 vdd vdd gb0 sky130_fd_sc_hd__inv_4
+xdrv code4 code3 code2 code1 code0 gb4 gb3 gb2 gb1 gb0 vdd 0 stoic_legdrv
 """
 
 # code bits on the driver inputs, from the vector count
@@ -43,6 +39,7 @@ TERM = """\
 * termination against code, DC and .ac
 .include {header}
 .include {netlist}
+.include {rx}
 vdd vdd 0 {{vdd}}
 vtap vtap_src 0 1.1
 rtap vtap_src vtap 0.5
@@ -244,7 +241,8 @@ def main():
             raise SystemExit(f"no {path}; run make model")
 
     # termination
-    text = ac.ngspice(TERM.format(drivers=DRIVERS, set_code=SET_CODE, **names), folder, "term")
+    text = ac.ngspice(TERM.format(drivers=DRIVERS, set_code=SET_CODE, rx=ac.deck_names(folder)["rx"], **names),
+                      folder, "term")
     code = round(ac.measure(text, "term_code"))
     codes, ohm = fit.read_code_sweep(folder / "term_dc.txt")
     nearest = int(codes[np.argmin(np.abs(ohm - 100))])
@@ -284,11 +282,8 @@ def main():
     model_sdd11, model_gain, model_bw = pad_to_output(model_folder)
 
     # transistors, pad to output, at the same code
-    rx = (ROOT / "spice/stoic_rx.spice").read_text().replace("$ROOT", str(ROOT))
-    (folder / "stoic_rx.spice").write_text(rx)
-    levels = [f"vcode{bit} code{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(fit.BITS)]
-    ac.ngspice(ac.PORTS.format(code_sources="\n".join(levels), runs=runs, rx=folder / "stoic_rx.spice",
-                               fixture=ROOT / "benches/rx_bench.inc", **names), folder, "ports")
+    ac.ngspice(ac.PORTS.format(code_sources=ac.code_sources(code), runs=runs, **ac.deck_names(folder)),
+               folder, "ports")
     sdd11, gain_db, bandwidth = pad_to_output(folder)
 
     print(f"code = {code}")

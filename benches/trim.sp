@@ -2,6 +2,8 @@ STOIC power-up trim, loop closed on transistors
 
 .include ../spice/stoic_rx.spice
 .include rx_bench.inc
+.include rx_cal.inc
+.include rx_idle.inc
 .param vdd=1.8 vload=1.8
 
 * bond pads
@@ -11,8 +13,8 @@ cpadn padn 0 50f
 * differential test current
 itest tn tp 100u
 
-xdut padp padn outp outn vdd 0 vtap ibias rep ext cal_clk rst_n done code4 code3 code2 code1 code0 tp tn stoic_rx
-xload outp outn loadp loadn ibias_load vload 0 stoic_cml
+xdut padp padn outp outn vdd 0 vtap ibias rep ext cal_clk rst_n en track done cal_on code4 code3 code2 code1 code0 tp tn stoic_rx
+xload outp outn loadp loadn ibias_load vload vload 0 stoic_cml
 
 .tran 50p 280n
 .meas tran untrimmed_ohm find par('(v(tp)-v(tn))/100u') at=48n

@@ -21,10 +21,8 @@ export CORE_AREA = 5 5 65 65
 
 # port buffers
 # buffer_ports picks clkdlybuf4s15_1, a delay cell, which can't drive the
-# gate drivers' 80 fF within the outputs' slew limit. buf_4 can't either at
-# the slow corner (0.48 ns against 0.3 ns), and the resizer leaves port
-# buffers as they are.
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_8
+# gate drivers' load within the outputs' slew limit.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 
 # worst slack at each corner
 export POST_FINAL_REPORT_TCL = $(PROJECT_DIR)/flow/corner_slack.tcl

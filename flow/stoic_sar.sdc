@@ -5,8 +5,8 @@ set_timing_derate -late 1.05
 
 # boundary
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
-# a code bit's gate drivers, about two clkinv_16 (75 fF), and their wiring, the largest load
-set_load 0.08 [all_outputs]
+# code[4]'s buf_8 pre-driver (7 fF) and its wiring, the largest load
+set_load 0.02 [all_outputs]
 # the trim bench drives the gate drivers with 50 ps edges, so slow ones would add delay it never saw
 set_max_transition 0.3 [all_outputs]
 
