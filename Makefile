@@ -8,7 +8,7 @@ MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 HOME ?= /tmp
 
 .PHONY: all netlists layouts model test receiver blocks clean
-all: netlists layouts model cosim build/prbs7_6g.inc build/prbs7_8g.inc
+all: netlists layouts model cosim build/prbs7_6g.inc build/prbs7_8g.inc build/prbs7_step.inc
 
 netlists: $(NETLISTS)
 
@@ -64,6 +64,10 @@ build/prbs7_6g.inc: stoic/prbs.py Makefile
 build/prbs7_8g.inc: stoic/prbs.py Makefile
 	@mkdir -p build
 	python3 -m stoic.prbs --rate 8e9 --bits 270 --edge 30e-12 --swing 0.1952 --common 1.1 --start 250e-9 --out $@
+# the same drive at 6 Gb/s from 860 ns, around the legs' step in the step bench
+build/prbs7_step.inc: stoic/prbs.py Makefile
+	@mkdir -p build
+	python3 -m stoic.prbs --rate 6e9 --bits 270 --edge 30e-12 --swing 0.1921 --common 1.1 --start 860e-9 --out $@
 
 # whole input at typical
 receiver: all
