@@ -118,18 +118,25 @@ def record_codes():
 
 
 def record_drift():
+    """Trimmed at one temperature end and run at the other, held at the power-up code and tracked.
+
+    Tracking ends on the code that a search finds at the run temperature, the code nearest 100 ohm there.
+    """
     every = corners()
-    lines = ["trimmed termination over temperature, model (trim = code nearest 100 ohm)",
-             "trimmed_at run_at  code trim_ohm run_ohm change_pct within_94_106"]
+    lines = ["trimmed termination over temperature, model (trim and tracking = code nearest 100 ohm)",
+             "trimmed_at run_at  code trim_ohm run_ohm change_pct within_94_106 tracked_code tracked_ohm "
+             "tracked_within"]
     flags = 0
     for first, second in PAIRS:
         ohm = {name: termination(name, every[name]["vdd"])[0] for name in (first, second)}
         for trim, run in ((first, second), (second, first)):
             code = nearest(ohm[trim], 100)
             value = ohm[run][code]
-            flags += within(value) == "NO"
+            tracked = nearest(ohm[run], 100)
+            flags += within(ohm[run][tracked]) == "NO"
             lines.append(f"{trim:10s} {run:7s} {code:4d} {ohm[trim][code]:8.2f} {value:7.2f} "
-                         f"{100 * (value / ohm[trim][code] - 1):10.2f} {within(value)}")
+                         f"{100 * (value / ohm[trim][code] - 1):10.2f} {within(value):>13} {tracked:12d} "
+                         f"{ohm[run][tracked]:11.2f} {within(ohm[run][tracked]):>14}")
     return write("drift", lines, flags)
 
 

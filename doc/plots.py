@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from stoic import sparams  # noqa: E402
 
 CONFIGURATION = "signoff/stoic.toml"
-BENCHES = ["ac", "term_code", "trim", "receiver"]
+BENCHES = ["ac", "term_code", "trim", "receiver", "track", "step"]
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue",
            "ff_hot": "tab:orange", "ff_cold": "tab:cyan"}
 BAND = (50e6, 5e9)
@@ -218,12 +218,38 @@ def plot_term_code(sweeps, text, out):
     save(fig, out / "term_code.png", text)
 
 
-def read_trim(folder, corner):
-    names, data = sparams.read_table(bench_file(folder, "trim", corner, "trim.txt"), "time", 4)
-    expected = ["time", "search_code", "v(ext)", "v(rep)"]
+def read_columns(folder, bench, corner, name, expected):
+    names, data = sparams.read_table(bench_file(folder, bench, corner, name), "time", len(expected))
     if names != expected:
-        raise ValueError(f"{folder} trim at {corner}: columns {names}, expected {expected}")
+        raise ValueError(f"{folder} {bench} at {corner}: {name} has columns {names}, expected {expected}")
     return data
+
+
+def read_trim(folder, corner):
+    return read_columns(folder, "trim", corner, "trim.txt", ["time", "search_code", "v(ext)", "v(rep)"])
+
+
+def read_track(folder, corner):
+    return read_columns(folder, "track", corner, "track.txt", ["time", "term", "legs", "replica", "v(cal_on)"])
+
+
+def read_step(folder, corner):
+    """Termination voltage, legs' code and output around the legs' step, on one time grid."""
+    term = read_columns(folder, "step", corner, "term.txt", ["time", "vterm", "legs"])
+    output = read_columns(folder, "step", corner, "eye.txt", ["time", "vdiff"])
+    if not np.array_equal(term[:, 0], output[:, 0]):
+        raise ValueError(f"{folder} step at {corner}: term.txt and eye.txt have different time points")
+    return np.column_stack([term, output[:, 1]])
+
+
+def step_time(data, start):
+    """First instant after start at which the legs' code leaves its value at start."""
+    after = data[:, 0] >= start
+    codes = np.round(data[after, 2])
+    moved = np.flatnonzero(codes != codes[0])
+    if not moved.size:
+        raise ValueError(f"the legs' code does not change after {start * 1e9:.0f} ns")
+    return data[after, 0][moved[0]]
 
 
 def plot_trim(data, corner, text, out):
@@ -248,6 +274,53 @@ def plot_trim(data, corner, text, out):
     for panel in (code, axes):
         panel.grid(True, color="0.9", linewidth=0.6)
     save(fig, out / f"trim_{corner}.png", text)
+
+
+def plot_track(data, corner, text, out):
+    time = data[:, 0] * 1e9
+    window = time >= 250
+
+    fig, (code, axes) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0), dpi=100,
+                                     gridspec_kw={"height_ratios": [1, 1]})
+    code.set_title(f"Tracking at {corner}: power-up trim 2.5% off, then four track requests", fontsize=11)
+    fig.text(0.01, 0.01, text, fontsize=7, color="dimgray")
+    code.step(time[window], data[window, 3], where="post", color="tab:gray", linewidth=1, label="rcode")
+    code.step(time[window], data[window, 2], where="post", color="black", linewidth=1.2, label="code")
+    code.set_ylabel("code")
+    code.legend(fontsize=8, loc="upper right")
+
+    axes.plot(time[window], data[window, 1], color="tab:blue", label="termination")
+    on = data[window, 4] > 0.5 * data[:, 4].max()
+    axes.fill_between(time[window], 0, 1, where=on, transform=axes.get_xaxis_transform(),
+                      color="tab:orange", alpha=0.15, linewidth=0, label="cal_on")
+    axes.set_xlim(250, time[-1])
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("termination (ohm)")
+    axes.legend(fontsize=8, loc="upper right")
+    for panel in (code, axes):
+        panel.grid(True, color="0.9", linewidth=0.6)
+    save(fig, out / f"track_{corner}.png", text)
+
+
+def plot_step(data, corner, text, out):
+    centre = step_time(data, 862e-9) * 1e9
+    time = data[:, 0] * 1e9
+    window = (time >= centre - 8) & (time <= centre + 12)
+
+    fig, (code, term, output) = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.0), dpi=100,
+                                             gridspec_kw={"height_ratios": [1, 2, 2]})
+    code.set_title(f"Legs' step from 01111 to 10000 under PRBS7 at 6 Gb/s, {corner}", fontsize=11)
+    fig.text(0.01, 0.01, text, fontsize=7, color="dimgray")
+    code.step(time[window], data[window, 2], where="post", color="black", linewidth=1)
+    code.set_ylabel("code")
+    term.plot(time[window], data[window, 1] * 1e3, color="tab:blue", linewidth=0.8)
+    term.set_ylabel("tp - tn (mV)")
+    output.plot(time[window], data[window, 3] * 1e3, color="tab:orange", linewidth=0.8)
+    output.set_ylabel("outp - outn (mV)")
+    output.set_xlabel("time (ns)")
+    for panel in (code, term, output):
+        panel.grid(True, color="0.9", linewidth=0.6)
+    save(fig, out / f"step_{corner}.png", text)
 
 
 def copy_eye(source, out, corner):
@@ -280,9 +353,13 @@ def main():
         trim = read_trim(folders["trim"], "tt")
         eyes = {corner: bench_file(folders["receiver"], "receiver", corner, "eye.png")
                 for corner in ("tt", "ff_hot")}
+        track = read_track(folders["track"], "tt")
+        step = read_step(folders["step"], "tt")
         captions = {"ac": caption(folders["ac"], "ac", options.corners),
                     "term_code": caption(folders["term_code"], "term_code", options.corners),
-                    "trim": caption(folders["trim"], "trim", ["tt"])}
+                    "trim": caption(folders["trim"], "trim", ["tt"]),
+                    "track": caption(folders["track"], "track", ["tt"]),
+                    "step": caption(folders["step"], "step", ["tt"])}
     except (MissingInput, ValueError) as error:
         sys.exit(f"plots: {error}")
 
@@ -290,6 +367,8 @@ def main():
     plot_ac(ports, figures, captions["ac"], options.out)
     plot_term_code(sweeps, captions["term_code"], options.out)
     plot_trim(trim, "tt", captions["trim"], options.out)
+    plot_track(track, "tt", captions["track"], options.out)
+    plot_step(step, "tt", captions["step"], options.out)
     for corner, eye in eyes.items():
         copy_eye(eye, options.out, corner)
 

@@ -71,3 +71,41 @@ def test_plotted_data_must_be_the_judged(monkeypatch):
     judged["bandwidth"]["tt"] = 3.9e9
     with pytest.raises(ValueError, match="mixes runs"):
         plots.ac_figures({"tt": (None, None, None)}, judged)
+
+
+def wrdata(path, names, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([" ".join(names), *(" ".join(f"{v:g}" for v in row) for row in rows)]) + "\n")
+
+
+def step_folder(tmp_path, codes, output_times=None):
+    corner = tmp_path / "spec" / "step" / "tt"
+    times = [860e-9 + k * 1e-9 for k in range(len(codes))]
+    wrdata(corner / "term.txt", ["time", "vterm", "legs"], [(t, 0.1, c) for t, c in zip(times, codes)])
+    wrdata(corner / "eye.txt", ["time", "vdiff"], [(t, 0.2) for t in (output_times or times)])
+    return tmp_path
+
+
+def test_step_found_after_start(tmp_path):
+    data = plots.read_step(step_folder(tmp_path, [14, 15, 15, 15, 16, 16]), "tt")
+    assert data.shape == (6, 4)
+    assert plots.step_time(data, 861.5e-9) == pytest.approx(864e-9)
+
+
+def test_step_missing(tmp_path):
+    data = plots.read_step(step_folder(tmp_path, [15, 15, 15, 15]), "tt")
+    with pytest.raises(ValueError, match="does not change"):
+        plots.step_time(data, 860e-9)
+
+
+def test_step_grids_differ(tmp_path):
+    folder = step_folder(tmp_path, [15, 16], output_times=[860e-9, 862e-9])
+    with pytest.raises(ValueError, match="different time points"):
+        plots.read_step(folder, "tt")
+
+
+def test_track_columns(tmp_path):
+    corner = tmp_path / "spec" / "track" / "tt"
+    wrdata(corner / "track.txt", ["time", "term", "replica", "legs", "v(cal_on)"], [(0, 100, 15, 15, 0), (1e-9, 100, 15, 15, 0)])
+    with pytest.raises(ValueError, match="has columns"):
+        plots.read_track(tmp_path, "tt")
