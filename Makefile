@@ -77,13 +77,13 @@ receiver: all
 	@echo "eye plot: build/eye_tt.png"
 
 # block design benches
-BLOCKS := esd_cap cml term_code comp_offset noise
+BLOCKS := esd_cap cml term_code comp_offset drivers noise
 blocks: all
 	for bench in $(BLOCKS); do signoff sim signoff/stoic.toml $$bench || exit 1; done
 
 # crossings and worst-corner mismatch, outside CI
 CROSSINGS := ss_lowpass_cold ff_highpass_hot ff_lowpass_hot_low
-CROSSING_BENCHES := esd_cap cml term_code comp_offset trim ac receiver
+CROSSING_BENCHES := esd_cap cml term_code comp_offset trim ac receiver track powerdown
 .PHONY: crossings mismatch-worst
 crossings: all
 	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \

@@ -62,7 +62,8 @@ stoic_rx
      - termination centre tap, 1.1 V, low impedance
    * - ibias
      - analog in
-     - 100 uA from vdd into the gain stage's mirror
+     - 100 uA from vdd into the gain stage's mirror, switched off in
+       power-down
    * - rep
      - analog
      - replica slice, sinks the 1 mA calibration current during the trim
@@ -76,12 +77,26 @@ stoic_rx
    * - rst_n
      - digital in
      - asserted low, a trim starts on its release
+   * - en
+     - digital in
+     - high for operation; low powers the gain stage down and stops the
+       search, keeping the code. Changes within 10 ns after a rising edge of
+       cal_clk
+   * - track
+     - digital in
+     - each rising edge after done asks for one search on the replica;
+       asynchronous
    * - done
      - digital out
-     - high once the trim has ended
+     - high once the power-up trim has ended
+   * - cal_on
+     - digital out
+     - high while the calibration currents are needed: from reset until
+       done, and from one cycle before each tracking search's first trial to
+       its last decision
    * - code[4:0]
      - digital out
-     - the termination's code, 10000 in reset
+     - the legs' code, 10000 from reset until done
    * - tp, tn
      - analog
      - termination terminals, for test
@@ -102,18 +117,31 @@ stoic_sar
    * - rst_n
      - in
      - asynchronous reset, asserted low
+   * - en
+     - in
+     - low holds cmp_en and cal_on low and stops a search, keeping both codes
+   * - track
+     - in
+     - tracking request on each rising edge after done, through two
+       flip-flops
    * - cmp
      - in
      - comparator decision, 1 when ext is above rep
+   * - rcode[4:0]
+     - out
+     - the replica's trial and found code
    * - code[4:0]
      - out
-     - trial and final code
+     - the legs' code
    * - done
      - out
-     - trim ended
+     - power-up trim ended
    * - cmp_en
      - out
      - arms the comparator clock, low in reset
+   * - cal_on
+     - out
+     - calibration currents wanted, high in reset
 
 Operating conditions
 --------------------
@@ -255,15 +283,60 @@ and settle, and cal_clk runs.
 
 On the release of rst_n the first rising edge of cal_clk arms the
 comparator, which evaluates the MSB's trial in the following low half on
-the code held since reset. Every later trial code is held for two cycles:
-the comparator stays idle in the first and evaluates in the low half of
-the second, so the code has settled for 27.7 ns (30 ns less the logic's
-output delay of up to 2.3 ns) when it is decided. done rises on the tenth
-rising edge after the release, 180 to 200 ns later at 50 MHz depending on
-where the release falls in the cycle (192 ns in the trim bench). The code
-then holds, and the calibration currents can be switched off. A new pulse on rst_n repeats the
-trim, which restores it after a large change in temperature (see the drift
-record under `Records from the model`_).
+the replica's code held since reset. Every later trial code is held for two
+cycles: the comparator stays idle in the first and evaluates in the low
+half of the second, so the code has settled for 27 ns (30 ns less the
+logic's 3 ns output budget) when it is decided. The search runs on the
+replica alone, and the legs stay at 10000 until it ends. On the tenth
+rising edge after the release the legs take the code found, done rises and
+cal_on falls, 180 to 200 ns after the release at 50 MHz depending on where
+the release falls in the cycle. The code then holds, and the calibration
+currents can be switched off. A new pulse on rst_n repeats the trim.
+
+Tracking
+--------
+
+The termination's poly moves with temperature (about 7% from -40 to 125 C,
+see `Records from the model`_), and the replica moves with it while R_ext
+does not. Once done is high, each rising edge of track asks for one search
+on the replica, and the legs follow its results one LSB at a time, so the
+termination holds its trim over temperature.
+
+track is asynchronous and must stay high or low for at least two cal_clk
+cycles (40 ns). cal_on rises on the third rising edge after track rises,
+the first trial follows one cycle later, and cal_on falls on the edge of
+the search's last decision, 12 edges (240 ns at 50 MHz) after it rose. The
+system switches the two calibration currents on while cal_on is high; they
+settle within the cycle before the first trial. A request that arrives
+during a search or in power-down is held and served once the search ends
+or en rises, and one held request is kept at most.
+
+The legs move one LSB towards the replica's result on the edge that ends a
+search, after two successive searches agree on the direction, or after 16
+when the direction is against the legs' last step. The 16 keep comparator
+noise at a code boundary from toggling the legs. A step changes the
+termination by 1.4% (code 28) to 2.1% (code 5) on a rising edge of cal_clk,
+and the data go on through it: in the step bench at tt the legs stepped from
+01111 to 10000 under PRBS7 at 6 Gb/s with no bit error and a 279 mV eye over
+the 254 bits around the step (``signoff sim signoff/stoic.toml step``,
+2026-12-23). A drift of n LSB takes at least 2n searches to follow.
+
+Each search draws the two calibration currents, 2 mA from the tap's source,
+for the 240 ns that cal_on is high. At one request every 10 us this averages
+48 uA; the request rate is the system's choice, and thermal drift is slow.
+
+Power-down
+----------
+
+en low turns off the gain stage's mirror and tail, holds the comparator in
+precharge, drops cal_on and stops a search, and keeps the code, so the line
+stays terminated. The system switches ibias off at the same time. en is
+taken by the logic on the rising edge of cal_clk, so it must change within
+10 ns after a rising edge; the gain stage follows it at once. When en rises
+with ibias back on, the stage restarts by itself. A power-up search that
+en interrupted starts again from its first trial, and an interrupted
+tracking search is served again as a held request. cal_clk was kept running
+through power-down in the powerdown bench; stopping it was not simulated.
 
 Electrical characteristics
 --------------------------
@@ -421,14 +494,16 @@ bench fits at each corner (``make records``), not from transistors.
 
 - Every code at every corner: 100 ohm lies inside the trim range, with the
   search landing between code 8 (ff_cold) and code 25 (ss_hot).
-- Drift after trim: a termination trimmed at -40 C and held at 125 C reads
-  106.9 ohm (ss) and 107.0 ohm (ff), and one trimmed at 125 C and held at
-  -40 C reads 94.3 ohm (ss) and 93.5 ohm (ff). Three of the four cases leave
-  94 to 106 ohm. The trim holds within 6% only near the temperature at which
-  it ran, and a new trim restores it.
+- Drift after trim without tracking: a termination trimmed at -40 C and
+  held at 125 C reads 106.9 ohm (ss) and 107.0 ohm (ff), and one trimmed at
+  125 C and held at -40 C reads 94.3 ohm (ss) and 93.5 ohm (ff). Three of the
+  four cases leave 94 to 106 ohm, so the power-up trim holds within 6% only
+  near the temperature at which it ran.
+- Drift with tracking: the legs end on the code that a search finds where
+  they run, 99.6 to 100.6 ohm in all four cases.
 - A 1% error of R_ext moves the trimmed termination by -1.8 to +1.8%, within
   94 to 106 ohm at every corner.
-- Sdd11 at tt is at most -13.7 dB at every code (worst at code 0).
+- Sdd11 at tt is at most -13.3 dB at every code (worst at code 0).
 
 ESD
 ---

@@ -4,8 +4,10 @@ Design notes
 stoic_rx is the whole input. Each pad drives a bridged T-coil whose centre tap
 carries a clamp pair and one gate of the CML gain stage, and whose far end is
 one 50 ohm leg of the termination. The two legs meet at the tap, which the
-board holds at 1.1 V. At power-up stoic_sar trims both legs together by
-comparing a replica slice of the array with an external resistor.
+board holds at 1.1 V. At power-up stoic_sar searches for the code at which a
+replica slice of the array matches an external resistor, and the legs take
+that code. Later searches on request track temperature, and en powers the
+gain stage down.
 
 Unless a run is named, figures are from ``signoff sim signoff/stoic.toml
 BENCH`` on 2026-12-23 with the clamps, the termination array and the gain stage
@@ -16,35 +18,155 @@ comparator, its input networks and the gate drivers from their schematics.
 Whole input
 -----------
 
-The ports are those of the datasheet's Pins section.
+The ports are those of the datasheet's Pins section. stoic_rx.spice holds four
+levels below stoic_rx: stoic_front (coils, clamps on the centre taps, gain
+stage), stoic_cal (array, comparator with its two input networks, the gate
+drivers and the comparator's clock gate), stoic_trim (stoic_cal with the
+co-simulated search) and stoic_rx_core (stoic_front and stoic_cal, for the ac,
+model and noise benches, which hold the codes with sources).
 
-While rst_n is low the code is 10000, cmp_en and done are low, the comparator
-is held in precharge and the calibration current is on, so ext settles at 0.7 V
-and rep at 1.1 V less 1 mA times the replica. The first rising edge of cal_clk
-after release only raises cmp_en, and the comparator evaluates the MSB's trial
-on the code held since reset in the following low half of cal_clk (the nor2b
-cell's output). The next rising edge takes the decision. If ext is above rep
-(q = 1) the replica is too high and the bit stays set, otherwise it is cleared,
-and the next lower bit is set for trial. The same edge lowers cmp_en, so the
+While rst_n is low the legs' code and the replica's code rcode are 10000,
+cmp_en and done are low, cal_on is high, the comparator is held in precharge
+and the calibration current is on, so ext settles at 0.7 V and rep at 1.1 V
+less 1 mA times the replica. The first rising edge of cal_clk after release
+only raises cmp_en, and the comparator evaluates the MSB's trial on the rcode
+held since reset in the following low half of cal_clk (the nor2b cell's
+output). The next rising edge takes the decision. If ext is above rep (q = 1)
+the replica is too high and the bit stays set, otherwise it is cleared, and the
+next lower bit is set for trial on rcode. The same edge lowers cmp_en, so the
 comparator stays in precharge for one cycle while the new code settles, and the
-edge after raises it again. A trial code therefore settles for 27.7 ns before
-its decision: 30 ns less the routed logic's output delay (see Trim logic flow).
+edge after raises it again. A trial code therefore settles for 27 ns before its
+decision: 30 ns less the logic's 3 ns output budget (see Trim logic flow).
 
-The switches move only after the gate drivers have slewed their buses, and at
-ff_hot and 1.62 V the single inv_16 on bit 4 pulls its 11 pF bus up with a time
-constant of several nanoseconds. The trim bench prints settle_mv, the largest
-change of the comparator's input (rep less ext) from a decision to 9.9 ns
-later, just before the comparator's reset. The clock's kicks move ext and rep
-alike, so the difference is what the decision sees. The trim_settle row holds
-it under 1 mV (0.15 LSB) at every corner and both supply ends, and CI's run on
-2026-12-23 gave 0.06 to 0.22 mV (ss_hot, 1.62 V).
+The replica's switches have their own bus (rb) and drivers, a sixteenth of the
+legs' load, so a trial moves them within 0.4 to 0.6 ns of the drivers' inputs
+(see Gate drivers). The trim bench prints settle_mv, the largest change of the
+comparator's input (rep less ext) from a decision to 9.9 ns later, just before
+the comparator's reset. The clock's kicks move ext and rep alike, so the
+difference is what the decision sees. The trim_settle row holds it under 1 mV
+(0.15 LSB) at every corner and both supply ends. The trim bench at tt gave
+0.14 and 0.15 mV at 1.98 and 1.62 V.
 
-The fifth decision, on the tenth rising edge after release, sets done, and the
-code holds until the next reset, so done rises 180 ns after the first rising
-edge that follows release. In the trim and receiver benches rst_n rises at
-50 ns and cal_clk first rises at 60 ns, so done rises 2.27 ns after the edge at
-240 ns, 192 ns after release. The calibration current can then be switched
+The fifth decision, on the tenth rising edge after release, ends the search.
+On that edge the legs take rcode, done rises and cal_on falls, so the legs
+never see a trial code and sit at 10000 until then. In the trim and receiver
+benches rst_n rises at 50 ns and cal_clk first rises at 60 ns, so done rises
+3 ns after the edge at 240 ns. The calibration current can then be switched
 off, the state in which the supply current is specified.
+
+Tracking
+~~~~~~~~
+
+Once done is high, each rising edge of track requests one search on the
+replica alone. track is asynchronous, so it passes two flip-flops before its
+edge is taken. The edge that accepts a request raises cal_on, the next puts
+the first trial 10000 on rcode, the next raises cmp_en, and the five
+decisions follow as at power-up. cal_on falls on the edge of the last
+decision, 12 edges (240 ns at 50 MHz) after it rose. rcode keeps the result
+between searches.
+
+The legs move one LSB towards the replica's result on the edge that ends a
+search, once enough successive searches agree on the direction: two when it is
+the direction of the legs' last step (or there has been no step since reset),
+16 against it. A search that finds the legs' own code, or the other direction,
+restarts the count, and a step clears it. A result that sits on a code
+boundary comes out either way with the comparator's noise, and the 16
+searches keep the legs from toggling there. ngspice's transient has no noise,
+so the logic bench shows this with a comparator that answers at random at code
+16 for 2,000 searches (fixed seed): the legs stepped once, where agreement of
+two alone would have stepped 321 times. A step moves the termination by 1.4%
+(code 28) to 2.1% (code 5).
+
+A request that arrives during a search, or while en is low, is held (one
+deep) and served when the search ends or en rises. A track held high through
+reset counts as one request after the power-up search. rst_n during tracking
+returns both codes to 10000 and starts a power-up search.
+
+The track bench runs stoic_trim alone, with the calibration currents switched
+by cal_on as the system switches them. R_ext is 410 ohm (2.5%, about 1.5 LSB,
+high) through the power-up search and then 400 ohm, which stands for a drift of
+the array against R_ext after power-up, and four requests 300 ns apart follow.
+It prints the termination after the power-up search and at the end, the legs'
+and the replica's codes, the number of leg steps (changes of more than 0.5%
+between two samples, 15 ns after each rising edge of cal_clk) and the largest
+such change (step_pct). At tt the search ended at code 14 (103.39 ohm), and
+one step of 1.92% took the legs to code 15 (101.41 ohm), the code of the trim
+bench.
+
+Power-down
+~~~~~~~~~~
+
+en low turns off the gain stage's mirror and tail (an inverter and a pull-down
+on the mirror's gate in stoic_cml), holds cmp_en and cal_on low and stops a
+search, and keeps code and rcode, so the line stays terminated. The system
+switches ibias off with it. A search cut short by en low is dropped without a
+result. When en rises, an owed power-up search starts again from its first
+trial with the comparator re-armed before any decision, and a dropped
+background search is served as a held request. en is taken on the first
+rising edge of cal_clk that sees it, so the system must change it within 10 ns
+after a rising edge (the flow's input delay); a change near an edge could leave
+the search's flip-flops disagreeing for one cycle.
+
+The powerdown bench runs the whole input: the power-up search, then en low
+and ibias off 5 ns after the edge at 280 ns, then both back 5 ns after the edge
+at 400 ns. It prints the supply current from vdd, averaged from 330 to 400 ns
+(idd_pd_ua), the time from en rising until the output common mode stays within
+10% of its power-down excursion from its final value (wake_ns), and whether
+the code after equals the code before. At tt the input drew 0.31 uA asleep
+against 2.116 mA idle, and the common mode, 1.80 V asleep, was back within 10%
+of its excursion from 1.597 V 11.1 ns after en rose.
+
+Gate drivers
+~~~~~~~~~~~~
+
+Each bit of the legs' code drives its bus (gb, active low) through a buffer
+and a final stage of clkinv cells, whose rise and fall match, sized at about
+0.12 pF of bus per unit of drive so that the five gates move together. A
+carry such as 01111 to 10000 then passes through no other code. The buffer
+keeps the logic's load at 7 fF or less (a buf_8 on bit 4). The replica's
+buses are a sixteenth as large and take one clkinv a bit at about 0.06 pF a
+unit, straight from rcode. The loads are the extracted buses' charge over a
+0 to 1.8 V swing at tt, gates and wiring (an .ac and a ramp on each bus of the
+extracted array in turn).
+
+===  =========  ==================================  =========  ==========  =====
+Bit  gb (pF)    Legs' driver                        Delay      rb (pF)     Delay
+                                                    (ns)                   (ns)
+===  =========  ==================================  =========  ==========  =====
+4    7.71       buf_8, four clkinv_16               0.83/0.84  0.483       0.29/0.35
+3    3.97       buf_4, two clkinv_16                0.89/0.86  0.248       0.36/0.30
+2    2.10       buf_2, two clkinv_8                 0.88/0.87  0.132       0.36/0.31
+1    1.17       buf_1, two clkinv_4                 0.90/0.95  0.074       0.34/0.33
+0    0.68       buf_1, two clkinv_2                 0.96/0.94  0.043       0.22/0.22
+===  =========  ==================================  =========  ==========  =====
+
+rb4 to rb0 are driven by clkinv_8, clkinv_4, clkinv_2, clkinv_1 and clkinv_1.
+The delays are from the code's edge to the bus crossing half the supply, for
+the step from 01111 to 10000 and back, from the drivers bench at tt
+(benches/blocks/drivers.sp, ``make blocks``; stoic_cal with the extracted
+array, the codes stepped by sources with 50 ps edges). Of the gb buses' charge,
+0.58 pF (bit 4) to 0.23 pF (bit 0) is wiring, so bit 0 is relatively the
+heaviest and the slowest.
+
+=========================================  =======  =======  =======  =======  =======
+drivers bench, 2026-12-23                  tt       ss_hot   ss_cold  ff_cold  ff_hot
+=========================================  =======  =======  =======  =======  =======
+Legs' spread, to 10000 and back (ps)       132,     138,     355,     162,     263,
+                                           107      221      156      53       129
+Replica's spread, to 10000 and back (ps)   148,     231,     223,     124,     179,
+                                           133      182      264      130      184
+Slowest legs' delay (ns)                   0.96     1.41     1.55     0.78     0.96
+Termination at 01111, 10000 (ohm)          101.4,   119.2,   111.9,   86.4,    92.5,
+                                           99.5     117.0    109.8    84.8     90.8
+Highest and lowest during the steps (ohm)  127.3,   139.7,   145.7,   111.3,   105.4,
+                                           99.5     116.9    109.8    84.7     88.3
+=========================================  =======  =======  =======  =======  =======
+
+The termination rises for a few hundred picoseconds during each step even with
+the gates aligned, because a pfet switch stops conducting early in its gate's
+rise (below about 0.6 V) and starts late in its fall. It never falls below its
+final value except at ff_hot (2.7% below), so a step briefly raises the pad's
+swing rather than lowering it. The step bench shows the data through it.
 
 T-coil
 ------
@@ -247,6 +369,15 @@ the top pads, and tn is its mirror image about the pad rows, both 8 um wide and
 pads, each with a metal 4 stub out to one via4 cut inside the bus. tp, tn, tap
 and rep are fed at the replica column.
 
+The legs' gate buses gb run in metal 2 along the switch row's far side, 504 um
+each, fed at the centre (52.5 ohm to either end). The replica column's gate
+lines continue past them in metal 1, with no via to them, to five metal 2
+buses of its own (rb), 30.6 um long and centred on the replica column, 1.2 um
+apart below gb0, so the two halves of the array stay alike. An rb bus is
+6.4 ohm end to end, and a replica gate's metal 1 riser 32 to 34 ohm, by hand
+from the kit's sheet resistances (metal 1 and 2 0.125 ohm/sq, via1 4.5 ohm a
+cut).
+
 The drain and tap risers come up from the switch row, so they pass under tn but
 not under tp. Metal 2 dummies tied to vss mirror them above the ring, one over
 each riser, and in the p slices the n slices' bit 3, bit 4 and tap risers,
@@ -306,6 +437,10 @@ MB        nfet_01v8         24/0.5, nf 2    100 uA reference
 MRP, MRN  nfet_01v8         4/0.15          replicas of M1 and M2 that hold MB's drain
                                             at the tail's voltage
 MK        nfet_01v8         0.42/2          keeper, bounds ibias with the inputs low
+MEP, MEN  pfet_01v8,        0.84/0.15,      inverter making en's complement for MPD
+          nfet_01v8         0.42/0.15
+MPD       nfet_01v8         1/0.15          pulls the mirror's gate (ibias) to vss
+                                            while en is low
 ========  ================  ==============  ===================================
 
 MRP and MRN are gated by the inputs and are 4 um wide, which offsets their
@@ -317,6 +452,15 @@ dummies, and output risers of equal length. The cml bench drives the extracted
 stage through 25 ohm a side, the terminated line's source impedance, and loads
 it with a copy of itself on its own supply. Gain is lowest at ff_hot, where the
 load poly is low and the mobility is low.
+
+MEP, MEN and MPD sit beside the mirror, each in its own ring. With en high MPD
+is off and the stage is unchanged: the cml bench on the extracted stage gave
+the same tail current, margin, gain and input capacitance at tt, ss_cold and
+ff_hot as before they were added, and 0.1 uA more supply current at ff_hot,
+their leakage. With en low and ibias off the stage drew 0.13 nA at tt and
+17 nA at ff_hot (cml_pd_ua, the same bench's operating point). If ibias were
+left on with en low, MPD would hold the mirror's gate near 0.09 V and sink the
+100 uA, with the tail off.
 
 Calibration comparator
 ----------------------
@@ -420,7 +564,9 @@ ff_lowpass_hot_low (ff, low passives, 125 C, 1.62 V). The block rows are from
 its run on 2026-12-23 on the redrawn clamps and the resized coil. The term_code,
 trim, ac and receiver rows were rerun by hand the same day after the trials
 were held for two cycles, the replica's switch error was centred and the pad
-drive was set, each bench's three crossings at once. Every row is met. The
+drive was set, each bench's three crossings at once. The track and powerdown
+rows are from ``signoff sim benches/crossings.toml track powerdown`` on
+2026-12-23, with the replica on its own bus. Every row is met. The
 low-passive, cold crossing is the closest for Sdd11, bandwidth and the
 replica, which reads 1.83% high there at 1.98 V. Gain is lowest at the fast,
 hot, 1.62 V crossing.
@@ -442,6 +588,9 @@ Mode conversion Scd11 (dB)        -66.6            -64.7            -66.6
 Eye at 6 Gb/s, centre (mV)        230.9, 215.8     344.2, 311.2     210.4, 195.3
 Bit errors, supply current (mA)   0, 2.108         0, 2.130         0, 2.120
 Pad settled, swing (mVppd)        196.4, 247.4     203.4, 225.2     197.7, 241.8
+Track: codes, final (ohm)         5, 6, 101.51     25, 26, 101.33   10, 11, 100.27
+Track: largest step (%)           2.22             1.60             2.09
+Power-down (uA), wake (ns)        0.27, 10.95      1.59, 11.63      1.06, 11.62
 ================================  ===============  ===============  ==================
 
 ``make mismatch-worst`` runs 30 fixed-seed mismatch samples of the trim bench
@@ -634,15 +783,32 @@ at the five corners, and ``make records`` (``record-codes``, ``record-drift``,
 cards into build/records, failing after the table when a result misses its
 limit. The trim is modelled as the code nearest the target, which the replica's
 half-LSB offset makes the search find, without the replica's own errors,
-mismatch or the comparator's offset. The records were last run with the earlier
-clamps and coil, and their figures are in the design review under Design
-history.
+mismatch or the comparator's offset. The figures below are from ``make
+model-params`` and ``make records`` on 2026-12-23 with the redrawn clamps, the
+resized coil and the replica on its own gate bus (model_bw 0.86 to 1.07% in
+that model bench run).
 
 A code trimmed at one end of the temperature range and held at the other leaves
 the 94 to 106 ohm limit in three of the four cases, because res_high_po rises
 with temperature. The specification's row is taken at the temperature of the
-search, where it is met, so this is a drift for the datasheet to state, and a
-new search (a pulse on rst_n) restores the trim.
+search, where it is met. With tracking the legs end on the code that a search
+finds at the temperature where they run, which the record takes as the code
+nearest 100 ohm there, and every case returns to within 0.6 ohm of 100 ohm.
+The record fails only when a tracked case leaves the limit.
+
+==========  =======  ==========================  ==========================
+Trimmed at  Run at   Held: code, ohm             Tracked: code, ohm
+==========  =======  ==========================  ==========================
+ss_cold     ss_hot   21, 106.85 (outside)        25, 99.94
+ss_hot      ss_cold  25, 94.28                   21, 100.61
+ff_cold     ff_hot   8, 107.00 (outside)         11, 100.28
+ff_hot      ff_cold  11, 93.46 (outside)         8, 99.59
+==========  =======  ==========================  ==========================
+
+Every code at every corner brackets 100 ohm (code 0 at 120.7 to 167.7 ohm,
+code 31 at 66.3 to 91.1 ohm), a 1% error of R_ext moves the termination by
+-1.8 to +1.8%, within the limit at every corner, and Sdd11 at tt is at most
+-13.3 dB at every code (worst at code 0).
 
 Design failures
 ---------------
@@ -685,6 +851,31 @@ Design failures
   the kick at the default tolerance. The bench sets ``.option reltol=1e-4``.
 - Sample on a breakpoint. linearize misread a sample on a clock breakpoint,
   giving offsets off the ramp grid, so the bench averages either side.
+- Gate drivers too weak for a step under data. One inv_16 on bit 4's bus
+  left the five gates 0.9 and 3.7 ns apart, and the termination passed 82 and
+  132 ohm on the carry. Drivers scaled to the buses within the logic's load
+  (one clkinv and one inv a bit) still spread by 0.9 ns; inverters alone led
+  turn-on and dipped to 72 ohm at ff_hot. A buffer and a clkinv stage a bit,
+  at about 0.12 pF of bus per unit of drive, align the gates within 0.1 ns at
+  tt.
+- Trim logic too large for its die. With tracking the logic grew from 12 to
+  30 flip-flops and placement stopped at 139% utilisation, so the die grew to
+  70 um by 70 um.
+- Setup through cmp. The hysteresis sat behind cmp, which arrives 12.5 ns into
+  the cycle, and code[4] missed setup by 0.245 ns. The legs' next state is now
+  prepared for both answers of the last decision, and cmp selects one.
+- Output slew with the drivers on the logic. With about 80 fF of final stage on
+  each output, buf_4 port buffers gave 0.48 ns of slew at the slow corner
+  against 0.3 ns. The buffer ahead of each final stage brings the load to
+  20 fF.
+- Metal 1 area in the power-down devices. The unused gate contacts of MEP, MEN
+  and MPD broke the metal 1 minimum area nine times. Their metal is now
+  0.29 um square.
+- Track bench too slow. At a 100 ps largest step the 1.8 us bench took 7 minutes
+  of ngspice. A 1 ns step gives the same codes and termination to 0.01 ohm in
+  3 minutes, and the bench stops at 1.5 us.
+- PWL past its last point. ngspice's pwl() in a B source extrapolates the last
+  segment's slope, so R_ext fell to 320 ohm. Its table ends on a flat point.
 - ngspice control language. In a ``let`` line ``>`` is output redirection, so
   comparisons use ``gt``. A failed ``meas`` keeps its last value, which the
   comparator bench took as a decision delay. Measures now start from -1, and

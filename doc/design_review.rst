@@ -347,6 +347,47 @@ Design review
        included, with 0.1% of margin added linearly and 0.8% in quadrature.
      - term_trimmed at both supply ends: 98.75 to 101.82 ohm in CI;
        mismatch-worst 98.52 to 100.33 ohm; stoic_term's replica_error row.
+   * - H3
+     - Two agreeing searches filter noise but give no hysteresis: with about
+       0.5 mV of comparator noise against a 6.7 mV LSB, a result on a code
+       boundary would step the legs every few searches and back. At tt the
+       boundary is the carry from 01111 to 10000, and drivers not sized to
+       their 0.7 to 7.7 pF buses pass through code 0 or 31 for nanoseconds
+       (82 to 132 ohm with one inv_16 on bit 4, drivers bench run by hand on
+       the extracted array).
+     - medium
+     - A step against the last one needs 16 agreeing searches, a step in the
+       same direction two. Each code bit drives its bus through a buffer and
+       a clkinv stage at about 0.12 pF of bus per unit of drive (the
+       replica's at 0.06 pF), so the five gates cross half the supply within
+       0.1 ns of each other at tt. The termination only rises during a step,
+       to 127 ohm for a few hundred picoseconds at tt, because a pfet
+       switch stops conducting early in its gate's rise and starts late in
+       its fall.
+     - Logic bench: 2,000 searches with a comparator answering at random at
+       code 16 stepped the legs once (321 steps with two-search agreement
+       alone). Step bench at tt: 0 bit errors and a 278.9 mV eye over the 254
+       bits around the step from 01111 to 10000 (``signoff sim``,
+       2026-12-23). Drivers bench: edges within 107 and 132 ps at tt.
+   * - H4
+     - Tracking would keep 2 mA of calibration current flowing from the tap's
+       source, 4.1 mA in all instead of 2.1 mA.
+     - medium
+     - Each rising edge of track asks for one search, and cal_on is high from
+       one cycle before its first trial to its last decision (240 ns at
+       50 MHz), so the system switches the currents. At one search every
+       10 us the average is 48 uA.
+     - Track bench at every corner with the currents switched by cal_on;
+       logic bench checks cal_on's timing; the datasheet states the average.
+   * - H5
+     - CI already took 30 to 61 minutes on 8 cores, and the modes add a track
+       bench, a power-down bench and the step bench with nothing taken away.
+     - medium
+     - The track bench runs the calibration path alone for 1.5 us with a
+       1 ns largest step (188 s of ngspice at tt against 420 s at 100 ps,
+       same figures), the step bench runs at tt alone, and the logic bench
+       carries the long cases.
+     - CI's wall time with nproc in the README.
 
 Figures are from CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, with
 the clamps, the termination array and the gain stage extracted and the
@@ -354,7 +395,7 @@ coil, the comparator and the drivers schematic, unless another run is
 named. R1 to R8 were found in the plan before design, S1 in a second reading
 of it, F1 to F10 in the first cut (read as netlists, benches and waveforms,
 and re-measured at tt with independent decks), P1 to P5 in the plan as
-changed after the first cut, G1 to G11 in the drawn core, and H1 and H2 in
+changed after the first cut, G1 to G11 in the drawn core, and H1 to H5 in
 the plan for the modes.
 
 Design history
@@ -439,7 +480,11 @@ to -1.1 dB (model) and from -20.2 to -1.2 dB (transistors). bw_err_pct was
 
 The records from the model (``make records``) were run on 2026-12-23 with the
 earlier clamps (437.6 fF at tt) and coil (644 pH a half), with the parameters
-that the model bench fitted at each corner, and have not been rerun.
+that the model bench fitted at each corner. They were rerun on 2026-12-23
+with the redrawn clamps, the resized coil and the replica on its own gate
+bus: the termination at every code moved by at most 0.03 ohm, the drift and
+R_ext tables below are unchanged, and Sdd11 at tt reads at most -13.3 dB
+(code 0). The design notes give those records, with tracking.
 Termination against code, drift and R_ext depend on the legs alone, whose
 fitted G0 is unchanged at every corner since and whose g_0 at tt moved by 0.4%
 (0.3995 to 0.3980 mS). The Sdd11 record depends on the coil and clamps and is
