@@ -23,7 +23,7 @@ cpadp padp 0 50f
 cpadn padn 0 50f
 xdut padp padn outp outn vdd 0 vtap ibias rep ext cal_clk rst_n en track done cal_on code4 code3 code2 code1 code0 tp tn stoic_rx
 xload outp outn loadp loadn ibias_load vload vload 0 stoic_cml
-.tran 50p 260n
+.tran 50p 260n 0 250p
 .meas tran code find par('(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4))/v(vdd)') at=255n
 .meas tran done_level find par('v(done)/v(vdd)') at=255n
 .end

@@ -23,7 +23,7 @@ rtrack track_src track 50
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(vdd) i(vdd) v(en)
-tran 50p 500n 0 200p
+tran 50p 500n 0 1n
 let vcm = (v(outp) + v(outn))/2
 let legs = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4))/v(vdd)
 wrdata powerdown.txt vcm legs i(vdd) v(en)

@@ -17,10 +17,10 @@ xload outp outn loadp loadn ibias_load vload vload 0 stoic_cml
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(padp) v(padn) v(tp) v(tn) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(vdd) i(vdd)
-* the 50 ps limit lets the step grow through the search, where a bare 5p held
+* the tmax limit lets the step grow through the search, where a bare 5p held
 * it to 5 ps, and the drive's pwl corners are breakpoints that keep it fine at
 * the data edges
-tran 5p $&stop 0 50p
+tran 5p $&stop 0 $&tmax
 let last = stop - 0.5n
 let before = begin - 2n
 let settled = begin - 5n

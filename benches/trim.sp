@@ -16,7 +16,9 @@ itest tn tp 100u
 xdut padp padn outp outn vdd 0 vtap ibias rep ext cal_clk rst_n en track done cal_on code4 code3 code2 code1 code0 tp tn stoic_rx
 xload outp outn loadp loadn ibias_load vload vload 0 stoic_cml
 
-.tran 50p 280n
+* the step may grow to 250 ps between the clock's and the logic's breakpoints; at tt
+* that left the code, the termination and settle_mv as at 50 ps and took 55 s, not 132 s
+.tran 50p 280n 0 250p
 .meas tran untrimmed_ohm find par('(v(tp)-v(tn))/100u') at=48n
 .meas tran term_ohm find par('(v(tp)-v(tn))/100u') at=275n
 .meas tran code find par('(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4))/v(vdd)') at=275n

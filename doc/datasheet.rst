@@ -687,22 +687,22 @@ no model.
      - 1,365
      - GDS bounding box, four in stoic_rx
    * - stoic_term
-     - 563.40 by 106.85
-     - 60,199
+     - 563.40 by 112.85
+     - 63,580
      - GDS bounding box
    * - stoic_comp
      - not drawn
      -
      -
    * - stoic_cml
-     - 48.725 by 34.60
-     - 1,686
+     - 58.30 by 34.60
+     - 2,017
      - GDS bounding box
    * - stoic_sar
-     - 50 by 50 die, 40 by 40 core
-     - 2,500
-     - ``signoff sim signoff/stoic.toml flow`` on 2026-12-23, 591 um^2 of
-       standard cells (Design notes, Trim logic flow)
+     - 70 by 70 die, 60 by 60 core
+     - 4,900
+     - ``signoff sim signoff/stoic.toml flow`` on 2026-12-23, 2,268 um^2 of
+       cells, 66% of the core (Design notes, Trim logic flow)
    * - stoic_rx
      - no layout
      -

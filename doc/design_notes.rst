@@ -85,7 +85,7 @@ returns both codes to 10000 and starts a power-up search.
 The track bench runs stoic_trim alone, with the calibration currents switched
 by cal_on as the system switches them. R_ext is 410 ohm (2.5%, about 1.5 LSB,
 high) through the power-up search and then 400 ohm, which stands for a drift of
-the array against R_ext after power-up, and four requests 300 ns apart follow.
+the array against R_ext after power-up, and two requests 300 ns apart follow.
 It prints the termination after the power-up search and at the end, the legs'
 and the replica's codes, the number of leg steps (changes of more than 0.5%
 between two samples, 15 ns after each rising edge of cal_clk) and the largest
@@ -642,41 +642,46 @@ Constraint    Value
 Clock         cal_clk on clk, 20 ns (50 MHz)
 Derate        0.95 early, 1.05 late, cells and nets
 Input delay   cmp, 10.5 to 12.5 ns, for decisions 0.9 to 1.9 ns after the falling edge
+Input delay   en, 0 to 10 ns, since the logic takes it on the next rising edge
 rst_n         false path, since the first edge after release changes only cmp_en
-Output delay  code, done, cmp_en 0 to 17 ns, so due 3 ns after the rising edge
-Output slew   at most 0.3 ns, since the trim bench gives the gate drivers 50 ps edges
-Output load   40 fF, an inv_16 gate driver and its wiring
+track         false path, since it passes two flip-flops before its edge is taken
+Output delay  every output 0 to 17 ns, so due 3 ns after the rising edge
+Output slew   at most 0.3 ns, since the benches give the gate drivers 50 ps edges
+Output load   20 fF, code[4]'s buf_8 pre-driver (7 fF) and its wiring
 Input driver  sky130_fd_sc_hd__buf_2
-Die and core  50 um by 50 um, core 40 um by 40 um
+Port buffers  sky130_fd_sc_hd__buf_4
+Die and core  70 um by 70 um, core 60 um by 60 um
 ============  =================================================================
 
-The results come from the flow bench in CI's ``signoff run signoff/stoic.toml``
-on 2026-12-23, timed on the routed layout with the parasitics of the flow's own
-OpenRCX run, one set for both corners rather than a maximum and a minimum RC
-corner.
+The results come from the flow bench (``signoff sim signoff/stoic.toml flow``
+on 2026-12-23), timed on the routed layout with the parasitics of the flow's
+own OpenRCX run, one set for both corners rather than a maximum and a minimum
+RC corner.
 
 =======================================  ========  ========
 Figure                                   Slow      Fast
 =======================================  ========  ========
-Worst setup slack                        0.735 ns  2.353 ns
-Worst hold slack                         0.881 ns  0.269 ns
-Worst output arrival after the edge      2.265 ns  0.648 ns
+Worst setup slack                        0.378 ns  2.246 ns
+Worst hold slack                         0.699 ns  0.207 ns
+Worst output arrival after the edge      2.622 ns  0.754 ns
 Detailed routing violations              0
 Slew, capacitance and fanout violations  0
-Standard cell area                       584 um^2
+Placed cell area (um^2)                  2,268
 =======================================  ========  ========
 
-The 60 instances are 12 flip-flops, 18 logic gates, ten port and repair
-buffers, four clock tree cells and 16 tap cells. The binding setup path is
-code[4] to its port at the slow corner, where the set flip-flop that resets it
-to 1 takes 1.34 ns from clock to Q behind 0.55 ns of clock tree.
+The logic holds 30 flip-flops: the two codes, the bit under trial, the
+request synchroniser and the hysteresis's count and directions. The binding
+setup path is code[4] to its port at the slow corner, where the set flip-flop
+that resets it to 1 takes 1.51 ns from clock to Q behind 0.72 ns of clock tree.
+The legs' next state after the last decision is prepared for both answers,
+because cmp arrives 12.5 ns into the cycle.
 
-In the receiver and trim benches stoic_sar runs as Verilator-compiled logic
-through ngspice's d_cosim, with adc_bridge and dac_bridge models at 0.6 and
-1.0 V input thresholds and 50 ps output edges. The d_cosim model delays the
-search's outputs by 2.27 ns, the routed logic's worst output arrival rounded
-up, at every corner, and the flow_output_delay row fails if the routed logic
-becomes slower than that.
+In the trim, track, powerdown, step, ac and receiver benches stoic_sar runs
+as Verilator-compiled logic through ngspice's d_cosim, with adc_bridge and
+dac_bridge models at 0.6 and 1.0 V input thresholds and 50 ps output edges.
+The d_cosim model delays the search's outputs by 3 ns, the logic's output
+budget, at every corner, and the flow_output_delay row fails if the routed
+logic becomes slower than that.
 
 Model
 -----
@@ -871,9 +876,10 @@ Design failures
 - Metal 1 area in the power-down devices. The unused gate contacts of MEP, MEN
   and MPD broke the metal 1 minimum area nine times. Their metal is now
   0.29 um square.
-- Track bench too slow. At a 100 ps largest step the 1.8 us bench took 7 minutes
-  of ngspice. A 1 ns step gives the same codes and termination to 0.01 ohm in
-  3 minutes, and the bench stops at 1.5 us.
+- Track bench too slow. At a 100 ps largest step the first 1.8 us bench took 7
+  minutes of ngspice. A 1 ns step gave the same codes and termination to the
+  printed digits in 3 minutes, and with two requests, enough for the one step
+  that every corner and crossing takes, the bench stops at 0.9 us.
 - PWL past its last point. ngspice's pwl() in a B source extrapolates the last
   segment's slope, so R_ext fell to 320 ohm. Its table ends on a flat point.
 - ngspice control language. In a ``let`` line ``>`` is output redirection, so

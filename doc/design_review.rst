@@ -383,10 +383,11 @@ Design review
      - CI already took 30 to 61 minutes on 8 cores, and the modes add a track
        bench, a power-down bench and the step bench with nothing taken away.
      - medium
-     - The track bench runs the calibration path alone for 1.5 us with a
-       1 ns largest step (188 s of ngspice at tt against 420 s at 100 ps,
-       same figures), the step bench runs at tt alone, and the logic bench
-       carries the long cases.
+     - The track bench runs the calibration path alone for 0.9 us with a
+       1 ns largest step, two requests after a power-up trim one LSB off
+       (about 80 s of ngspice at tt, 2.2 minutes with its extraction), the
+       step bench runs at tt alone, and the logic bench carries the long
+       cases.
      - CI's wall time with nproc in the README.
 
 Figures are from CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, with

@@ -282,7 +282,7 @@ def plot_track(data, corner, text, out):
 
     fig, (code, axes) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0), dpi=100,
                                      gridspec_kw={"height_ratios": [1, 1]})
-    code.set_title(f"Tracking at {corner}: power-up trim 2.5% off, then four track requests", fontsize=11)
+    code.set_title(f"Tracking at {corner}: power-up trim 2.5% off, then two track requests", fontsize=11)
     fig.text(0.01, 0.01, text, fontsize=7, color="dimgray")
     code.step(time[window], data[window, 3], where="post", color="tab:gray", linewidth=1, label="rcode")
     code.step(time[window], data[window, 2], where="post", color="black", linewidth=1.2, label="code")

@@ -8,7 +8,9 @@ at power-up by a successive-approximation search that compares a replica
 slice of the termination with an external precision resistor. A resistively
 loaded CML pair at the coils' centre taps is the gain stage. The link is
 AC-coupled off chip, and a bench voltage of 1.1 V holds the termination's
-centre tap.
+centre tap. After power-up, searches on the replica alone, one for each
+rising edge of track, let the legs follow temperature one LSB at a time, and
+en low powers the gain stage down while the trim is kept.
 
 ```
  padp --+-- L1 --+-- L2 --+-- tp --[ leg p, 8 slices ]--+
@@ -18,7 +20,8 @@ centre tap.
           ESD clamps, CML input
  vtap --[ replica slice ]-- rep --> 1 mA   clamps, 1 pF MIM, 200 ohm --+
  vtap --[ R_ext 400 ohm ]-- ext --> 1 mA   clamps, pin,      200 ohm --+-- StrongARM + SR latch
-                                                   stoic_sar -- code[4:0] -- gate drivers -- legs and replica
+                                     stoic_sar -- rcode[4:0] -- drivers -- replica
+                                                  code[4:0] -- drivers -- legs   (en, track in; done, cal_on out)
  CML outp/outn --> copy of the CML stage on its own supply (vload)
 ```
 
@@ -86,8 +89,8 @@ worst setup and hold slack over the slow and fast corners and the router's
 violation count.
 
 `make blocks` runs the design benches of the clamps, gain stage,
-termination and comparator, and the noise bench of the whole input. `make crossings` runs each block's bench and
-the trim, ac and receiver benches at the three crossings of process,
+termination, comparator and gate drivers, and the noise bench of the whole input. `make crossings` runs each block's bench and
+the trim, ac, receiver, track and powerdown benches at the three crossings of process,
 passives and supply (benches/crossings.toml), and `make mismatch-worst` runs
 30 mismatch samples of the trim bench at ss_cold and 1.98 V. Their results
 are in the design notes. `make layout-png` redraws the layout pictures in
