@@ -315,7 +315,7 @@ The legs move one LSB towards the replica's result on the edge that ends a
 search, after two successive searches agree on the direction, or after 16
 when the direction is against the legs' last step. The 16 keep comparator
 noise at a code boundary from toggling the legs. A step changes the
-termination by 1.4% (code 28) to 2.1% (code 5) on a rising edge of cal_clk,
+termination by 1.6% (code 25) to 2.4% (code 4) on a rising edge of cal_clk,
 and the data go on through it: in the step bench at tt the legs stepped from
 01111 to 10000 under PRBS7 at 6 Gb/s with no bit error and a 279 mV eye over
 the 254 bits around the step (``signoff sim signoff/stoic.toml step``,

@@ -74,8 +74,9 @@ boundary comes out either way with the comparator's noise, and the 16
 searches keep the legs from toggling there. ngspice's transient has no noise,
 so the logic bench shows this with a comparator that answers at random at code
 16 for 2,000 searches (fixed seed): the legs stepped once, where agreement of
-two alone would have stepped 321 times. A step moves the termination by 1.4%
-(code 28) to 2.1% (code 5).
+two alone would have stepped 321 times. A step moves the termination by 1.6%
+(code 25) to 2.4% (code 4) over the codes that the trim reaches (the model's
+record of every code).
 
 A request that arrives during a search, or while en is low, is held (one
 deep) and served when the search ends or en rises. A track held high through
@@ -121,8 +122,9 @@ Gate drivers
 
 Each bit of the legs' code drives its bus (gb, active low) through a buffer
 and a final stage of clkinv cells, whose rise and fall match, sized at about
-0.12 pF of bus per unit of drive so that the five gates move together. A
-carry such as 01111 to 10000 then passes through no other code. The buffer
+0.12 pF of bus per unit of drive so that the five gates move together and a
+carry such as 01111 to 10000 does not dwell on another code (the termination's
+brief rise during a step is below the table). The buffer
 keeps the logic's load at 7 fF or less (a buf_8 on bit 4). The replica's
 buses are a sixteenth as large and take one clkinv a bit at about 0.06 pF a
 unit, straight from rcode. The loads are the extracted buses' charge over a
@@ -615,6 +617,16 @@ sim``, limited to two threads beside other jobs, took 130 s and 136 s of wall
 time, and one within CI on 2026-12-23 took 69 s. The model bench takes about 40
 s of one core a corner, about 2.2 minutes in ``signoff sim`` with its
 extraction, on 8 cores shared with other runs. CI's wall time is in the README.
+
+Where no data flows the benches let the step grow further. The trim bench and
+the ac bench's power-up search allow 250 ps: at tt the trim bench then took 55 s
+of ngspice instead of 132 s, with the same code and termination and settle_mv
+within 0.1 uV. The track bench allows 1 ns (about 80 s of ngspice at tt, with
+the same codes and termination as at 100 ps), and the powerdown bench 1 ns
+(64 s at tt, with the power-down current within 0.2% and the wake within
+0.03 ns of a 200 ps run). The step bench allows 250 ps through its searches
+and takes about 5 minutes in ``signoff sim`` at tt, its eye 0.25 mV from a
+run at 50 ps.
 
 Trim logic flow
 ---------------

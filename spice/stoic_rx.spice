@@ -8,8 +8,8 @@ xgain ctp ctn outp outn ibias en vdd vss stoic_cml
 
 .subckt stoic_legdrv code4 code3 code2 code1 code0 gb4 gb3 gb2 gb1 gb0 vdd vss
 * A buffer and a final stage a bit, about 0.12 pF of bus per unit of drive, so the
-* five gates move within about 0.1 ns at tt and a carry never passes through code 0
-* or 31. clkinv cells, since their rise and fall match.
+* five gates cross mid-supply within about 0.1 ns of each other at tt. clkinv cells,
+* since their rise and fall match.
 xpre4 code4 vss vss vdd vdd pre4 sky130_fd_sc_hd__buf_8
 xdrv4a pre4 vss vss vdd vdd gb4 sky130_fd_sc_hd__clkinv_16
 xdrv4b pre4 vss vss vdd vdd gb4 sky130_fd_sc_hd__clkinv_16
