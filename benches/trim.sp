@@ -46,7 +46,8 @@ xload outp outn loadp loadn ibias_load vload vload 0 stoic_cml
 set wr_singlescale
 set wr_vecnames
 run
-let search_code = (v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4))/v(vdd)
+* the trials are on the replica's code, inside stoic_rx
+let search_code = (v(xdut.rcode0)+2*v(xdut.rcode1)+4*v(xdut.rcode2)+8*v(xdut.rcode3)+16*v(xdut.rcode4))/v(vdd)
 wrdata trim.txt search_code v(ext) v(rep)
 quit
 .endc

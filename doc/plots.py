@@ -67,6 +67,21 @@ def save(fig, path, caption):
     print(f"wrote {path}")
 
 
+def panels(title, caption, ratios, height=4.0):
+    """A column of panels sharing the time axis, titled on top and captioned below."""
+    fig, rows = plt.subplots(len(ratios), 1, sharex=True, figsize=(6.4, height), dpi=100,
+                             gridspec_kw={"height_ratios": ratios})
+    rows[0].set_title(title, fontsize=11)
+    fig.text(0.01, 0.01, caption, fontsize=7, color="dimgray")
+    return fig, rows
+
+
+def finish(fig, rows, path, caption):
+    for panel in rows:
+        panel.grid(True, color="0.9", linewidth=0.6)
+    save(fig, path, caption)
+
+
 def netlist(folder, bench, corners):
     """Which project cells the bench simulated from their extraction, read from its cells.spice."""
     kinds = set()
@@ -256,10 +271,7 @@ def plot_trim(data, corner, text, out):
     time = data[:, 0] * 1e9
     window = (time >= 40) & (time <= 280)
 
-    fig, (code, axes) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0), dpi=100,
-                                     gridspec_kw={"height_ratios": [1, 2]})
-    code.set_title(f"Power-up trim at {corner}", fontsize=11)
-    fig.text(0.01, 0.01, text, fontsize=7, color="dimgray")
+    fig, (code, axes) = panels(f"Power-up trim at {corner}", text, [1, 2])
     code.step(time[window], data[window, 1], where="post", color="black", linewidth=1)
     code.set_ylim(-2, 33)
     code.set_yticks(range(0, 33, 8))
@@ -271,19 +283,15 @@ def plot_trim(data, corner, text, out):
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("voltage (V)")
     axes.legend(fontsize=8, loc="upper right")
-    for panel in (code, axes):
-        panel.grid(True, color="0.9", linewidth=0.6)
-    save(fig, out / f"trim_{corner}.png", text)
+    finish(fig, (code, axes), out / f"trim_{corner}.png", text)
 
 
 def plot_track(data, corner, text, out):
     time = data[:, 0] * 1e9
     window = time >= 250
 
-    fig, (code, axes) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0), dpi=100,
-                                     gridspec_kw={"height_ratios": [1, 1]})
-    code.set_title(f"Tracking at {corner}: power-up trim 2.5% off, then two track requests", fontsize=11)
-    fig.text(0.01, 0.01, text, fontsize=7, color="dimgray")
+    fig, (code, axes) = panels(f"Tracking at {corner}: power-up trim 2.5% off, then two track requests",
+                               text, [1, 1])
     code.step(time[window], data[window, 3], where="post", color="tab:gray", linewidth=1, label="rcode")
     code.step(time[window], data[window, 2], where="post", color="black", linewidth=1.2, label="code")
     code.set_ylabel("code")
@@ -297,9 +305,7 @@ def plot_track(data, corner, text, out):
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("termination (ohm)")
     axes.legend(fontsize=8, loc="upper right")
-    for panel in (code, axes):
-        panel.grid(True, color="0.9", linewidth=0.6)
-    save(fig, out / f"track_{corner}.png", text)
+    finish(fig, (code, axes), out / f"track_{corner}.png", text)
 
 
 def plot_step(data, corner, text, out):
@@ -307,10 +313,8 @@ def plot_step(data, corner, text, out):
     time = data[:, 0] * 1e9
     window = (time >= centre - 8) & (time <= centre + 12)
 
-    fig, (code, term, output) = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.0), dpi=100,
-                                             gridspec_kw={"height_ratios": [1, 2, 2]})
-    code.set_title(f"Legs' step from 01111 to 10000 under PRBS7 at 6 Gb/s, {corner}", fontsize=11)
-    fig.text(0.01, 0.01, text, fontsize=7, color="dimgray")
+    fig, (code, term, output) = panels(f"Legs' step from 01111 to 10000 under PRBS7 at 6 Gb/s, {corner}",
+                                       text, [1, 2, 2], height=5.0)
     code.step(time[window], data[window, 2], where="post", color="black", linewidth=1)
     code.set_ylabel("code")
     term.plot(time[window], data[window, 1] * 1e3, color="tab:blue", linewidth=0.8)
@@ -318,9 +322,7 @@ def plot_step(data, corner, text, out):
     output.plot(time[window], data[window, 3] * 1e3, color="tab:orange", linewidth=0.8)
     output.set_ylabel("outp - outn (mV)")
     output.set_xlabel("time (ns)")
-    for panel in (code, term, output):
-        panel.grid(True, color="0.9", linewidth=0.6)
-    save(fig, out / f"step_{corner}.png", text)
+    finish(fig, (code, term, output), out / f"step_{corner}.png", text)
 
 
 def copy_eye(source, out, corner):
