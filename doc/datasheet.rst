@@ -325,6 +325,35 @@ Each search draws the two calibration currents, 2 mA from the tap's source,
 for the 240 ns that cal_on is high. At one request every 10 us this averages
 48 uA; the request rate is the system's choice, and thermal drift is slow.
 
+.. list-table:: Mode timing, cal_clk at 50 MHz
+   :header-rows: 1
+   :widths: 46 22 32
+
+   * - Event
+     - Rising edges of cal_clk
+     - Time
+   * - rst_n released to done, legs take the code
+     - 10
+     - 180 to 200 ns
+   * - track rising to cal_on rising
+     - 3
+     - 40 to 60 ns
+   * - cal_on rising to first trial on rcode
+     - 1
+     - 20 ns
+   * - cal_on high for one tracking search
+     - 12
+     - 240 ns
+   * - request to legs' step, same direction as the last
+     - two searches
+     - about 0.6 us, requests 300 ns apart
+   * - request to legs' step, against the last
+     - 16 searches
+     - about 4.8 us, requests 300 ns apart
+   * - logic outputs after a rising edge
+     -
+     - at most 3 ns (routed, 2.62 ns at the slow corner)
+
 Power-down
 ----------
 
@@ -337,6 +366,36 @@ with ibias back on, the stage restarts by itself. A power-up search that
 en interrupted starts again from its first trial, and an interrupted
 tracking search is served again as a held request. cal_clk was kept running
 through power-down in the powerdown bench; stopping it was not simulated.
+
+.. list-table:: Supply current by mode
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Mode
+     - From vdd
+     - From the tap's source
+     - Run
+   * - Operating, calibration idle
+     - 2.121 mA at tt (at most 2.5)
+     - none
+     - receiver bench
+   * - Power-up or tracking search
+     - not measured
+     - 2 mA while cal_on is high
+     - track bench (currents switched by cal_on)
+   * - Tracking, one request every 10 us
+     - as operating
+     - 48 uA average
+     - computed, 2 mA for 240 ns in 10 us
+   * - Power-down, en low and ibias off
+     - 0.31 uA at tt, 0.23 to 1.50 uA over the corners
+     - none
+     - powerdown bench
+
+The figures are from CI's ``signoff run signoff/stoic.toml`` of 2026-12-23.
+After en rises with ibias back on, the output common mode is back within 10%
+of its power-down excursion in 10.6 to 11.9 ns (11.1 ns at tt), and the code
+is the one held before.
 
 Electrical characteristics
 --------------------------
@@ -369,7 +428,7 @@ typical is tt.
        both supply ends, min at ss_cold, 1.98 V, max at ff_cold
    * - Termination after trim, 30 mismatch samples at tt (ohm)
      - 94 to 106
-     - 99.3
+     - 99.2
      -
      - 101.6
      - fixed seeds
@@ -412,7 +471,7 @@ typical is tt.
    * - Supply current, calibration idle (mA)
      - at most 2.5 at tt
      -
-     - 2.115
+     - 2.121
      -
      - from the receiver transient after done
    * - Eye, PRBS7 at 8 Gb/s (mV)
@@ -423,16 +482,47 @@ typical is tt.
      - min at ff_hot
    * - Model bandwidth against transistors (%)
      - -10 to +10
-     - 0.87
+     - 0.86
      - 0.91
      - 1.07
      - model bench, five corners
+   * - Termination after tracking (ohm)
+     - 94 to 106
+     - 100.29
+     - 101.41
+     - 101.82
+     - track bench, trim 2.5% off, then two requests and one step; at
+       ss_hot one LSB short of the replica's code
+   * - Largest termination step while tracking (%)
+     - at most 2.5
+     - 1.65
+     - 1.92
+     - 2.24
+     - max at ff_cold (code 6 to 7)
+   * - Supply current, en low and ibias off (uA)
+     - at most 10 at tt
+     - 0.23
+     - 0.31
+     - 1.50
+     - powerdown bench, max at ff_hot
+   * - Wake, output common mode within 10% (ns)
+     - at most 50
+     - 10.6
+     - 11.1
+     - 11.9
+     - from en rising with ibias, max at ss_hot
+   * - Bit errors across a legs' step, 01111 to 10000
+     - 0
+     -
+     - 0
+     -
+     - step bench at tt, eye 279 mV over those bits
 
 Further figures from the same run: the eye at the centre between crossings
 is 264 mV at tt and 209 mV at ff_hot, the pads' settled amplitude is 198.5
 to 201.6 mVppd (200.0 at tt) with a peak-to-peak swing of 236 mVppd at tt,
 the real part of the differential input at 3 GHz is 89.0 to 96.1 ohm, and the
-worst mode conversion Scd11 is -65.3 dB. The drive is 384 mVppd open circuit
+worst mode conversion Scd11 is -65.4 dB. The drive is 384 mVppd open circuit
 behind 50 ohm a side (390 mVppd at 8 Gb/s). Every trial of the trim had
 settled to within 0.22 mV at its decision (settle_mv).
 
@@ -442,9 +532,9 @@ in circuit, the in-band termination sits near its code-31 value, and this,
 not the clamps, sets the worst Sdd11.
 
 The trim logic's flow (stock OpenROAD flow, sky130hd, slow and fast
-libraries with a 5% derate) gives 0.74 ns of setup slack, 0.27 ns of hold
-slack, a worst output arrival of 2.26 ns after the clock edge and no routing
-violation.
+libraries with a 5% derate) gives 0.38 ns of setup slack, 0.21 ns of hold
+slack, a worst output arrival of 2.62 ns after the clock edge against the
+3 ns budget, and no routing violation.
 
 Noise
 ~~~~~
@@ -569,9 +659,25 @@ the termination against code comes from ``signoff sim``.
 
 .. figure:: trim_tt.png
 
-   Power-up trim (code, ext and rep against time). From the trim bench in
-   CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, tt at 1.8 V with
-   no mismatch, extracted core.
+   Power-up trim (the replica's trial code, ext and rep against time). From
+   the trim bench in CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, tt
+   at 1.8 V with no mismatch, extracted core.
+
+.. figure:: track_tt.png
+
+   Tracking: the power-up trim against R_ext 2.5% high, then R_ext at 400 ohm
+   and two track requests. The replica's code (rcode) searches while cal_on
+   is high, and the legs' code steps once after the second search agrees with
+   the first. From the track bench in CI's ``signoff run signoff/stoic.toml``
+   on 2026-12-23, tt, the array extracted and the comparator and drivers as
+   schematics.
+
+.. figure:: step_tt.png
+
+   The legs' step from 01111 to 10000 under PRBS7 at 6 Gb/s: code, the
+   differential voltage at tp and tn, and the gain stage's output. From the
+   step bench in CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, tt,
+   extracted core.
 
 .. figure:: eye_tt.png
 

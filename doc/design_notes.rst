@@ -92,7 +92,12 @@ and the replica's codes, the number of leg steps (changes of more than 0.5%
 between two samples, 15 ns after each rising edge of cal_clk) and the largest
 such change (step_pct). At tt the search ended at code 14 (103.39 ohm), and
 one step of 1.92% took the legs to code 15 (101.41 ohm), the code of the trim
-bench.
+bench. In CI's ``signoff run`` of 2026-12-23 every corner took one step, of
+1.65 to 2.24%, and ended within 100.29 to 101.82 ohm. At ss_hot the power-up
+search ended two LSB low (code 23, against the replica's 25 at 400 ohm), so
+after the bench's two requests the legs stood at 24 (101.58 ohm), one LSB
+short, and a further step needs two more requests. The logic bench shows
+convergence from several LSB away.
 
 Power-down
 ~~~~~~~~~~
@@ -115,7 +120,10 @@ at 400 ns. It prints the supply current from vdd, averaged from 330 to 400 ns
 10% of its power-down excursion from its final value (wake_ns), and whether
 the code after equals the code before. At tt the input drew 0.31 uA asleep
 against 2.116 mA idle, and the common mode, 1.80 V asleep, was back within 10%
-of its excursion from 1.597 V 11.1 ns after en rose.
+of its excursion from 1.597 V 11.1 ns after en rose. In CI's ``signoff run`` of
+2026-12-23 the five corners gave 0.23 to 1.50 uA asleep (most at ff_hot) and
+10.6 to 11.9 ns to wake (longest at ss_hot), with the code kept at every
+corner.
 
 Gate drivers
 ~~~~~~~~~~~~
@@ -535,8 +543,11 @@ Corners, crossings and mismatch
 -------------------------------
 
 The block benches give these figures at the five corners (``make blocks``, 2026-12-23). The
-term_code rows were run after the replica's fifth unit became 5.0 um, and the
-other blocks have not changed since their runs.
+term_code rows were run after the replica's fifth unit became 5.0 um, and again
+after the replica got its own gate bus with the same figures. The cml rows
+at tt, ss_cold and ff_hot were run again after the power-down devices were
+added (``signoff sim signoff/stoic_cml.toml cml``) with the same figures to
+the rounding shown. The other blocks have not changed since their runs.
 
 =================================  ======  ======  =======  =======  ======
 Figure                             tt      ss_hot  ss_cold  ff_cold  ff_hot
@@ -609,10 +620,10 @@ The receiver benches give the transient a maximum step of 50 ps, with the data
 drive's PWL corners as breakpoints, so the step closes in around each data
 edge. They are allowed 20 minutes a run and print the analysis time and
 accepted time points at the end of their logs. In CI's run on 2026-12-23 on 8
-cores (``nproc``) each extracted receiver run took 191 to 309 s of ngspice
-beside the other benches, with about 9,200 accepted time points, and in
-``signoff sim`` the same day, five at once, 161 to 179 s. A run peaks at about
-0.9 GB, which ngspice counts as library pages. Two flow bench runs in ``signoff
+cores (``nproc``) each extracted receiver run took 208 to 258 s of ngspice
+beside the other benches, with 8,700 to 9,250 accepted time points, and the
+step bench's run 221 s. A run peaks at about 0.9 GB, which ngspice counts as
+library pages. Two flow bench runs in ``signoff
 sim``, limited to two threads beside other jobs, took 130 s and 136 s of wall
 time, and one within CI on 2026-12-23 took 69 s. The model bench takes about 40
 s of one core a corner, about 2.2 minutes in ``signoff sim`` with its
@@ -890,8 +901,8 @@ Design failures
   0.29 um square.
 - Track bench too slow. At a 100 ps largest step the first 1.8 us bench took 7
   minutes of ngspice. A 1 ns step gave the same codes and termination to the
-  printed digits in 3 minutes, and with two requests, enough for the one step
-  that every corner and crossing takes, the bench stops at 0.9 us.
+  printed digits in 3 minutes, and with two requests, enough for one step, the
+  bench stops at 0.9 us.
 - PWL past its last point. ngspice's pwl() in a B source extrapolates the last
   segment's slope, so R_ext fell to 320 ohm. Its table ends on a flat point.
 - ngspice control language. In a ``let`` line ``>`` is output redirection, so

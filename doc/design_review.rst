@@ -384,11 +384,14 @@ Design review
        bench, a power-down bench and the step bench with nothing taken away.
      - medium
      - The track bench runs the calibration path alone for 0.9 us with a
-       1 ns largest step, two requests after a power-up trim one LSB off
+       1 ns largest step, two requests after a power-up trim one or two LSB off
        (about 80 s of ngspice at tt, 2.2 minutes with its extraction), the
        step bench runs at tt alone, and the logic bench carries the long
        cases.
-     - CI's wall time with nproc in the README.
+     - CI's ``.ci/run`` on a clean clone on 2026-12-23: 1785 s on 8 cores
+       (``nproc``), against 2261 s before the modes; the trim bench and the
+       ac bench's search now let the step grow to 250 ps where no data flows
+       (the trim bench at tt 55 s of ngspice instead of 132 s, same figures).
 
 Figures are from CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, with
 the clamps, the termination array and the gain stage extracted and the

@@ -37,10 +37,29 @@ figures, corner by corner, are in the datasheet under Electrical
 characteristics. Of the stretch rows, the eye at 8 Gb/s is met and the
 -15 dB Sdd11 row is missed at ff_cold.
 
+The modes have rows of the project's own in the same configuration, and the
+same run meets each of them. The figures are from the calibration path alone
+(track), the whole input (powerdown, step), and the logic.
+
+| Row | Limit | Worst | Corners |
+|---|---|---|---|
+| Termination after tracking, from a trim 2.5% off | 94 to 106 ohm | 101.82 ohm (ff_cold) | five |
+| Largest step of the termination while tracking | at most 2.5% | 2.24% (ff_cold) | five |
+| Supply current, en low and ibias off | at most 10 uA at tt | 0.31 uA at tt, 1.50 uA at ff_hot | tt, reported at five |
+| Output common mode back after en rises | within 50 ns | 11.9 ns (ss_hot) | five |
+| Code kept through power-down | equal | equal | five |
+| Bit errors across the legs' step 01111 to 10000 | 0 | 0, eye 279 mV | tt |
+| Logic bench, tracking and mode changes included | 0 failures | 0 | logic |
+| Routed logic's output arrival | at most 3 ns | 2.62 ns | slow, fast |
+
 The drawn blocks each pass their own configuration (DRC, LVS and one row,
 extracted): the clamp pair at most 690 fF (644 fF at tt, 672 fF at ss_hot),
 the replica's error against a leg slice -0.8 to 1.2% (0.17% at tt), and the
 stage's gain at least 3 dB (4.45 dB at ff_hot).
+
+From the model (`make records`), a termination trimmed at one temperature
+end and held at the other leaves 94 to 106 ohm in three of four cases (93.5
+to 107.0 ohm), and with tracking all four end within 99.6 to 100.6 ohm.
 
 ![Eye at the gain-stage output, tt, PRBS7 at 6 Gb/s](doc/eye_tt.png)
 
@@ -123,8 +142,9 @@ symbol, so a symbol's pins must keep the names, order and directions of its
 schematic's pins, which the Python tests check.
 
 CI runs `.ci/run`, which installs its packages and runs `make test`, and its
-last run, on a clean clone on 2026-12-23, took 2261 s of wall time on a
-machine with 8 cores (`nproc`).
+last run, on a clean clone on 2026-12-23, took 1785 s of wall time on a
+machine with 8 cores (`nproc`), with 158 Python and logic tests passed and
+SIGNOFF PASS on all four configurations.
 
 ## Layout of the repository
 
