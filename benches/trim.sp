@@ -23,20 +23,6 @@ xload outp outn loadp loadn ibias_load vload vload 0 stoic_cml
 .meas tran term_ohm find par('(v(tp)-v(tn))/100u') at=275n
 .meas tran code find par('(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4))/v(vdd)') at=275n
 .meas tran done_level find par('v(done)/v(vdd)') at=275n
-* comparator input at each decision against its value 9.9 ns later, just before
-* the comparator resets. The clock's kicks move ext and rep alike, so the
-* difference is what the decision sees.
-.meas tran input_at4 find par('v(rep)-v(ext)') at=70n
-.meas tran input_end4 find par('v(rep)-v(ext)') at=79.9n
-.meas tran input_at3 find par('v(rep)-v(ext)') at=110n
-.meas tran input_end3 find par('v(rep)-v(ext)') at=119.9n
-.meas tran input_at2 find par('v(rep)-v(ext)') at=150n
-.meas tran input_end2 find par('v(rep)-v(ext)') at=159.9n
-.meas tran input_at1 find par('v(rep)-v(ext)') at=190n
-.meas tran input_end1 find par('v(rep)-v(ext)') at=199.9n
-.meas tran input_at0 find par('v(rep)-v(ext)') at=230n
-.meas tran input_end0 find par('v(rep)-v(ext)') at=239.9n
-.meas tran settle_mv param='1000*max(max(max(abs(input_at4-input_end4), abs(input_at3-input_end3)), max(abs(input_at2-input_end2), abs(input_at1-input_end1))), abs(input_at0-input_end0))'
 .meas tran replica_ohm find par('(v(vtap)-v(rep))/1m') at=275n
 .meas tran replica_error_pct param='100*(replica_ohm/(4*term_ohm)-1)'
 
@@ -49,6 +35,37 @@ run
 * the trials are on the replica's code, inside stoic_rx
 let search_code = (v(xdut.rcode0)+2*v(xdut.rcode1)+4*v(xdut.rcode2)+8*v(xdut.rcode3)+16*v(xdut.rcode4))/v(vdd)
 wrdata trim.txt search_code v(ext) v(rep)
+
+* comparator input, rep less ext, at each of the five decisions against its value
+* 9.9 ns later, just before the comparator resets; the clock's kicks move ext and
+* rep alike, so the difference is what the decision sees
+let input = v(rep) - v(ext)
+let half = 0.5*v(vdd)[0]
+let settle = 0
+let decision = 1
+while decision le 5
+  let tdecision = -1
+  meas tran tdecision when v(xdut.xtrim.xcal.cmpclk)=$&half rise=$&decision
+  if tdecision lt 0
+    echo "error: no comparator clock edge for decision $&decision"
+    quit 1
+  end
+  let tend = tdecision + 9.9n
+  let start = 1e3
+  let stop = 1e3
+  meas tran start find input at=$&tdecision
+  meas tran stop find input at=$&tend
+  if abs(start) ge 1e3 or abs(stop) ge 1e3
+    echo "error: no comparator input at decision $&decision"
+    quit 1
+  end
+  if abs(stop - start) gt settle
+    let settle = abs(stop - start)
+  end
+  let decision = decision + 1
+end
+let settle_mv = 1000*settle
+echo "settle_mv = $&settle_mv"
 quit
 .endc
 .end
