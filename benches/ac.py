@@ -142,14 +142,16 @@ def main():
 
     freq, first, second = read_ports(folder)
     worst, gain, bandwidth = sparams.pad_figures(freq, first, second)
-    resistance = sparams.real_zdd(freq, first, second, 3e9)
+    resistance = {at: sparams.real_zdd(freq, first, second, at) for at in (50e6, 3e9, 5e9)}
     conversion = sparams.pad_conversion(freq, first, second)
 
     print(f"code = {code}")
     print(f"sdd11_db = {worst:.3f}")
     print(f"gain_db = {gain:.3f}")
     print(f"bw_ghz = {bandwidth / 1e9:.4f}")
-    print(f"zdd_3g_ohm = {resistance:.2f}")
+    print(f"zdd_50m_ohm = {resistance[50e6]:.2f}")
+    print(f"zdd_3g_ohm = {resistance[3e9]:.2f}")
+    print(f"zdd_5g_ohm = {resistance[5e9]:.2f}")
     print(f"scd11_db = {conversion:.2f}")
 
 
