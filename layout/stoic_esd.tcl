@@ -3,8 +3,19 @@ set nf 64
 set pitch 0.48          ;# finger pitch of the generator at L = 0.18
 set x0 -15.36           ;# leftmost diffusion strip, a source strip
 set wb 6.0              ;# outer rail buses, metal 1 to 4
-set wt 2.4              ;# inner rail buses, metal 1 to 3
+set wt 2.7              ;# inner rail buses, metal 1 and 2 under the io spine
 set xs 18.0             ;# outer edge of the side straps and buses
+set spine 8.0           ;# half width of the io spine in metal 4
+
+# finger metal, from each device's centre
+set drain_end 3.04      ;# drain metal 1 and 2 over 19 via1 cuts
+set band 2.205          ;# metal 3 band over 11 via2 cuts a drain
+set source_m2 1.8       ;# inner source strips' metal 2 over 4 via1 cuts
+
+# source metal 1 as {distance half-width} steps, each before the next mcon's current
+# joins; the end strips carry half
+set source_steps {1.15 0.15 1.5 0.19 1.85 0.21}
+set end_steps {2.2 0.15}
 
 # generator ring edges: tap outer edge, metal 1 inner edge
 set tap_n 3.87
@@ -78,8 +89,9 @@ proc tap_rows {diff cont yc tap} {
     }
 }
 
-# fingers: gates to the ring in local interconnect, sources out to both ring sides in
-# metal 1 and 2, drains up through vias along the strip to metal 3 and the io plate
+# fingers: gates to the ring in local interconnect, drains up to a metal 3 band across
+# the middle, sources out to both ring sides. A drain's 19 via1 cuts fill its strip, so
+# its metal 2 runs the whole length and the sources get metal 2 only near their ends.
 proc fingers {yc tap ring} {
     for {set j 0} {$j < $::nf} {incr j} {
         set xg [expr {$::x0 + $::pitch / 2 + $j * $::pitch}]
@@ -91,34 +103,55 @@ proc fingers {yc tap ring} {
     for {set i 0} {$i <= $::nf} {incr i} {
         set x [expr {$::x0 + $i * $::pitch}]
         if {$i % 2} {
-            stack {metal1 metal2} [expr {$x - 0.15}] [expr {$yc - $ring + 0.29}] [expr {$x + 0.15}] [expr {$yc + $ring - 0.29}]
-            rect via1 [expr {$x - 0.13}] [expr {$yc - 3.3}] [expr {$x + 0.13}] [expr {$yc + 3.3}]
-            rect metal3 [expr {$x - 0.2}] [expr {$yc - $ring + 0.41}] [expr {$x + 0.2}] [expr {$yc + $ring - 0.41}]
-            rect via2 [expr {$x - 0.14}] [expr {$yc - 3.15}] [expr {$x + 0.14}] [expr {$yc + 3.15}]
-            rect via3 [expr {$x - 0.16}] [expr {$yc - 3.15}] [expr {$x + 0.16}] [expr {$yc + 3.15}]
-        } else {
-            stack {metal1 metal2} [expr {$x - 0.15}] [expr {$yc - $ring}] [expr {$x + 0.15}] [expr {$yc + $ring}]
-            rect via1 [expr {$x - 0.13}] [expr {$yc - 3.0}] [expr {$x + 0.13}] [expr {$yc + 3.0}]
+            stack {metal1 metal2} [expr {$x - 0.13}] [expr {$yc - $::drain_end}] [expr {$x + 0.13}] [expr {$yc + $::drain_end}]
+            rect via1 [expr {$x - 0.13}] [expr {$yc - $::drain_end + 0.03}] [expr {$x + 0.13}] [expr {$yc + $::drain_end - 0.03}]
+            # wider under via2 for its enclosure
+            rect metal2 [expr {$x - 0.14}] [expr {$yc - $::band - 0.02}] [expr {$x + 0.14}] [expr {$yc + $::band + 0.02}]
+            rect via2 [expr {$x - 0.14}] [expr {$yc - $::band + 0.065}] [expr {$x + 0.14}] [expr {$yc + $::band - 0.065}]
+            continue
+        }
+        set inner [expr {$i > 0 && $i < $::nf}]
+        set steps [expr {$inner ? $::source_steps : $::end_steps}]
+        foreach s {-1 1} {
+            set end [expr {$yc + $s * $ring}]
+            foreach {from half} $steps {
+                set a [expr {$yc + $s * $from}]
+                rect metal1 [expr {$x - $half}] [expr {min($a,$end)}] [expr {$x + $half}] [expr {max($a,$end)}]
+            }
+            if {!$inner} continue
+            set a [expr {$yc + $s * $::source_m2}]
+            rect metal2 [expr {$x - 0.13}] [expr {min($a,$end)}] [expr {$x + 0.13}] [expr {max($a,$end)}]
+            set a [expr {$yc + $s * ($::source_m2 + 0.03)}]
+            set b [expr {$yc + $s * ($::source_m2 + 1.25)}]
+            rect via1 [expr {$x - 0.13}] [expr {min($a,$b)}] [expr {$x + 0.13}] [expr {max($a,$b)}]
         }
     }
+    rect metal3 [expr {$::x0 + $::pitch - 0.2}] [expr {$yc - $::band}] [expr {-$::x0 - $::pitch + 0.2}] [expr {$yc + $::band}]
 }
 
 # a rail bus with via arrays between its layers
 proc bus {layers x1 y1 x2 y2} {
     stack $layers $x1 $y1 $x2 $y2
-    set vias [lrange {via1 via2 via3} 0 [expr {[llength $layers] - 2}]]
-    foreach via $vias { rect $via [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}] }
+    foreach lower [lrange $layers 0 end-1] {
+        set via via[string index $lower end]
+        rect $via [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    }
 }
 
-# the rails about one device: outer bus on metal 1 to 4, inner bus and side straps on
-# metal 1 to 3, all over the ring and its extra rows; s = -1 puts the outer bus below
+# the rails about one device, over the ring and its extra rows; s = -1 puts the outer
+# bus below. The inner bus has no metal 3 under the io spine, where it carries less
+# than half its end current.
 proc rails {yc ring s} {
     set outer [expr {$yc + $s * $ring}]
     set far [expr {$outer + $s * $::wb}]
     bus {metal1 metal2 metal3 metal4} -$::xs [expr {min($outer,$far)}] $::xs [expr {max($outer,$far)}]
     set inner [expr {$yc - $s * $ring}]
     set near [expr {$inner - $s * $::wt}]
-    bus {metal1 metal2 metal3} -$::xs [expr {min($inner,$near)}] $::xs [expr {max($inner,$near)}]
+    bus {metal1 metal2} -$::xs [expr {min($inner,$near)}] $::xs [expr {max($inner,$near)}]
+    set gap [expr {$::spine + 0.2}]
+    foreach {x1 x2} [list -$::xs -$gap $gap $::xs] {
+        bus {metal2 metal3} $x1 [expr {min($inner,$near)}] $x2 [expr {max($inner,$near)}]
+    }
     foreach side {-1 1} {
         set a [expr {$side * $::ring_x}]
         set b [expr {$side * $::xs}]
@@ -164,8 +197,11 @@ foreach {x1 y1 x2 y2} [list $lm1 [expr {$ly1 - 0.85}] $lm2 [expr {$ly1 - 0.35}] 
 # its top side joins the pfet's inner vdd bus in metal 1
 rect metal1 $lm1 [expr {$ly2 + 0.35}] $lm2 [expr {$yp - $ring_p - $wt + 0.1}]
 
-# io plate in metal 4 over both devices, clear of the outer buses
-rect metal4 -$ring_x [expr {-$ring_n + 0.41}] $ring_x [expr {$yp + $ring_p - 0.41}]
+# io spine in metal 4 from band to band, clear of the rails' metal 3
+rect metal4 -$spine [expr {-$band}] $spine [expr {$yp + $band}]
+foreach yc [list 0 $yp] {
+    rect via3 [expr {-$spine + 0.1}] [expr {$yc - $band + 0.1}] [expr {$spine - 0.1}] [expr {$yc + $band - 0.1}]
+}
 
 # ports, labelled on metal 4, in the schematic's order
 set i 0
