@@ -40,12 +40,18 @@ decision: 30 ns less the logic's 3 ns output budget (see Trim logic flow).
 
 The replica's switches have their own bus (rb) and drivers, a sixteenth of the
 legs' load, so a trial moves them within 0.4 to 0.6 ns of the drivers' inputs
-(see Gate drivers). The trim bench prints settle_mv, the largest change of the
-comparator's input (rep less ext) from a decision to 9.9 ns later, just before
-the comparator's reset. The clock's kicks move ext and rep alike, so the
-difference is what the decision sees. The trim_settle row holds it under 1 mV
-(0.15 LSB) at every corner and both supply ends. The trim bench at tt gave
-0.14 and 0.15 mV at 1.98 and 1.62 V.
+(see Gate drivers). The trim bench prints settle_mv, the largest change of the comparator's input
+(rep less ext) over the five decisions, each from the comparator clock's rising
+edge at half the supply to 9.9 ns later, just before the comparator resets.
+The bench takes the five edges from the clock itself, so a change of the
+search's timing moves the instants with it, and a missing edge or value stops
+the run with exit status 1 (shown once on a copy of the tt run cut off at
+220 ns, which ended "no comparator clock edge for decision 5"). The clock's
+kicks move ext and rep alike, so the difference is what the decision sees. The
+trim_settle row holds it under 1 mV (0.15 LSB) at every corner and both supply
+ends. The trim bench at tt gave 0.30 and 0.47 mV at 1.98 and 1.62 V
+(``signoff sim``, 2026-12-24, schematic comparator), against 0.14 and 0.15 mV
+when the instants were fixed at 70 ns and so on, 0.36 ns ahead of the edge.
 
 The fifth decision, on the tenth rising edge after release, ends the search.
 On that edge the legs take rcode, done rises and cal_on falls, so the legs
@@ -234,47 +240,70 @@ taken. The metal thicknesses are the kit's (local interconnect 0.10 um, metal 1
 and 2 0.36 um, metal 3 and 4 0.845 um).
 
 The 64 fingers share the current evenly, 41.6 mA to an inner strip. Each drain
-strip (io) rises through vias along its whole length to a metal 3 finger and a
-metal 4 plate over both devices, so no drain metal carries a strip's current
-along it. Each source strip runs in metal 1 and 2 to both long sides of its
-ring under the rail buses, and side straps take the inner bus's half to the
-outer bus. The ring has two more contact rows outside the generator's for the
-diode's share of the zap, and is counted as if it alone carried the zap,
-although in a negative zap on the nfet and a positive zap on the pfet the
-channel conducts beside the drain diode. Both devices are drawn alike, and the
-cut counts are read from the nfet's GDS. The io plate is the cell's io
-terminal, and the coil's metal 5 tap on it lies outside this cell.
+strip (io) rises through via1 along its whole length to metal 2, and through
+eleven via2 to a metal 3 band across the middle of its device. A metal 4
+spine, 16 um wide, joins the two devices' bands through via3 and is the cell's
+io terminal, where the coil's metal 5 tap lands outside this cell. The spine
+stays clear of the outer buses and side straps. Each source strip runs in
+metal 1 to both long sides of its ring under the rail buses, widened in steps
+ahead of each contact whose current joins it, with metal 2 only on the last
+1.9 um at each end. Side straps take the inner bus's half to the outer bus.
+The ring has two more contact rows outside the generator's for the diode's
+share of the zap, and is counted as if it alone carried the zap, although in
+a negative zap on the nfet and a positive zap on the pfet the channel conducts
+beside the drain diode. Both devices are drawn alike. The cut counts and
+widths below were read from the GDS with the klayout module. Where metal 1
+and 2 run together, the current splits by width.
 
-===============================  =======  ========  ======  ==========================
+===============================  =======  ========  ======  ================================
 Section                          Current  Capacity  A/um^2  Conductor
                                  (mA)     (mA)
-===============================  =======  ========  ======  ==========================
-Drain strip, diffusion contacts  41.6     49.1      0.085   17 licon
-Drain strip, to metal 1          41.6     46.2      0.090   16 mcon
-Drain strip, to metal 2          41.6     45.0      0.092   20 via1
-Drain strip, to metal 3 and 4    41.6     60.0      0.069   16 via2, 15 via3
-io plate, metal 4                1330     2673      0.050   31.6 um wide
-Source strip end                 20.8     21.6      0.096   metal 1 and 2, 0.30 um wide
-Inner rail bus                   333      376       0.089   metal 1 to 3, 2.4 um wide
+===============================  =======  ========  ======  ================================
+Strip, diffusion contacts        41.6     49.1      0.085   17 licon
+Strip, to metal 1                41.6     46.2      0.090   16 mcon
+Drain strip, to metal 2          41.6     42.8      0.097   19 via1
+Drain strip end, metal 2         6.6      9.4       0.070   metal 2, 0.26 um wide
+Drain strip, to metal 3          41.6     44.0      0.095   11 via2
+io band, metal 3                 333      373       0.089   4.41 um wide
+io band to spine                 1330     1560      0.085   390 via3
+io spine, metal 4                1330     1352      0.098   16 um wide
+Source strip, metal 1            7.8      8.3       0.094   0.23 um wide, 3 mcon
+Source strip, metal 1            10.4     10.8      0.096   0.30 um wide, 4 mcon
+Source strip, metal 1            13.0     13.7      0.095   0.38 um wide, 5 mcon
+Source strip, to metal 2         8.0      9.0       0.088   4 via1
+Source strip end                 20.8     24.5      0.085   metal 1 0.42 um, metal 2 0.26 um
+End source strip end             10.4     10.8      0.096   metal 1, 0.30 um wide
+Inner rail bus under the spine   177      194       0.091   metal 1 and 2, 2.7 um wide
+Inner rail bus                   333      423       0.079   metal 1 to 3, 2.7 um wide
 Side strap                       333      342       0.097   metal 1 to 3, 2.19 um wide
 Outer rail bus                   1330     1446      0.092   metal 1 to 4, 6 um wide
 Ring, diffusion contacts         1330     2029      0.066   702 licon
 Ring, to metal 1                 1330     1936      0.069   670 mcon
-===============================  =======  ========  ======  ==========================
+===============================  =======  ========  ======  ================================
 
-Each device's ring is contacted to metal 1 on all four sides and lies under the
-rail buses and side straps, so every side reaches the rail through a via stack.
-The nfet, whose n+ drain sits on the pad, is enclosed by a second ring of n tap
-in its own n-well, tied to vdd through metal 1 to the pfet's inner vdd bus. It
-collects the electrons that the drain injects in a negative zap before they
-reach the pfet's n-well, 1.27 um beyond it. The layout picture shows the nfet
-below, inside its second ring, and the pfet above.
+The narrowest section is the io spine, at 0.098 A/um^2. Each device's ring is
+contacted to metal 1 on all four sides and lies under the rail buses and side
+straps, so every side reaches the rail through a via stack. The nfet, whose
+n+ drain sits on the pad, is enclosed by a second ring of n tap in its own
+n-well, tied to vdd through metal 1 to the pfet's inner vdd bus. It collects
+the electrons that the drain injects in a negative zap before they reach the
+pfet's n-well, 1.27 um beyond it. The layout picture shows the nfet below,
+inside its second ring, and the pfet above.
 
-The esd_cap bench reads the extracted pair at 1.1 V and 1 GHz. The extraction
-puts 322 fF of wiring at io, half to each rail, mostly between the strips'
-metal 1 and 2 and under the io plate. The clamp's own row in
-signoff/stoic_esd.toml is at most 690 fF, the tt value in the coil's C_L plus
-5% of that C_L (46 fF), which moves the damping factor by about 2.5%.
+``signoff run signoff/stoic_esd.toml`` puts 221.9 fF of wiring at io (113.9 fF
+to vdd, 108.0 fF to vss), against 322.5 fF in the earlier drawing, and the
+esd_cap bench reads the extracted pair at 543.4 fF at tt, 571.8 fF at ss_hot
+and 515.7 fF at ff_cold (1.1 V, 1 GHz). Of the wiring, 134 fF lies inside the
+kit's device cells, found by extracting each generated device alone: local
+interconnect and metal 1 along every 6 um strip, 0.25 um from the next strip at
+the 0.48 um pitch, which the 17 licon and 16 mcon of a strip need. The drains'
+metal 2 adds 24.5 fF, the via2 landings, band and spine 17.4 fF, and the
+sources' wider metal 1 and their metal 2 near the ends 40 fF. The aim of about
+160 fF of wiring was not reached. Variants extracted one at a time gained
+little or lost: source metal 2 at 0.36 um instead of wider metal 1 (+14 fF),
+metal 3 strips under a metal 4 band (-0.4 fF), contacts at 90% cover
+(-0.7 fF), a 12 um spine (-1.2 fF, too narrow for the current). Going below
+the generators' 134 fF needs a larger finger pitch, which adds drain junction.
 
 Termination
 -----------
