@@ -77,7 +77,7 @@ receiver: all
 	@echo "eye plot: build/eye_tt.png"
 
 # block design benches
-BLOCKS := esd_cap cml term_code comp_offset drivers noise
+BLOCKS := esd_cap cml term_code comp_offset drivers zdd noise
 blocks: all
 	for bench in $(BLOCKS); do signoff sim signoff/stoic.toml $$bench || exit 1; done
 
