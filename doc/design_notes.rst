@@ -187,35 +187,102 @@ swing rather than lowering it. The step bench shows the data through it.
 T-coil
 ------
 
-The coil is sized for the capacitance C_L at its centre tap at 1.1 V and tt,
-916.5 fF: the clamp pair's 643.9 fF and the CML input's 105.1 fF with Miller
-(esd_cap and cml benches at tt), the coil's substrate share at ct, 127.5 fF
-(half of the outline's 255 fF), and an estimated 40 fF of centre-tap wiring to
-the clamps and gain stage (CWCT in stoic_tcoil). With equal halves, R = 50 ohm
-and a damping factor of sqrt(2)/2, k = 1/3, L = 3 R^2 C_L / 8 and
-C_B = C_L / 8.
+The coil follows the specification's rule exactly: with equal halves, R =
+50 ohm and a damping factor of sqrt(2)/2, k = 1/3, L = 3 R^2 C_L / 8 and
+C_B = C_L / 8, where C_L is the whole capacitance at the centre tap at 1.1 V.
+That capacitance is the clamp pair (543.4 fF at tt, 515.7 fF at ff_cold, esd_cap
+bench), the CML input with Miller (105.1 fF at tt, 113.1 fF at ff_cold, cml
+bench), the coil's own substrate share at ct (half of the outline's) and an
+estimated 40 fF of centre-tap wiring to the clamps and gain stage (CWCT in
+stoic_tcoil). It comes to 802.5 fF at tt and spans about 773 to 830 fF over the
+corners, whose centre lies within 1 fF of tt.
 
-This gives L = 859 pH per half, M = 286 pH and C_B = 114.6 fF. The whole coil,
-L1 + L2 + 2M, must then be 8L/3 = R^2 C_L = 2.291 nH. The series resistance for
-Q = 8 at 5 GHz is omega L / 8 = 3.37 ohm per half.
+The coil is designed for a C_L of 783 fF, the value at ff_cold, not for tt. The
+fast corners set the worst Sdd11, because there the termination array falls
+furthest below 100 ohm above a few hundred megahertz (see Input impedance at
+the band edge). A coil sized for the fast corners balances the dip of Re Zdd
+near 1.15 GHz against its rise at 5 GHz. Sized for tt, the worst Sdd11 was
+-14.55 dB (ff_cold, 5 GHz). Design values of 805, 790, 780, 770, 760, 750 and
+720 fF gave -14.55, -15.02, -15.10, -15.06, -15.02, -14.98 and -14.85 dB at
+ff_cold, each the worse of the 1.15 GHz dip and the 5 GHz rise (zdd bench, on
+the redrawn clamps, 2026-12-24).
 
-The outline is an octagonal spiral on metal 5 with a metal 4 underpass, 3 turns
-of 12 um track at 2 um spacing, 207 um outer and 127 um inner diameter (d_avg
-167 um, fill ratio rho 0.240) and 1660 um of track, the sum of the three turns'
-octagon perimeters. The modified Wheeler expression (Mohan et al., "Simple
-Accurate Expressions for Planar Spiral Inductances", IEEE Journal of
-Solid-State Circuits, October 1999, section II),
+This gives L = 734.1 pH per half, M = 244.7 pH and C_B = 97.9 fF. The whole
+coil, L1 + L2 + 2M, must then be R^2 C_L = 1.958 nH. The outline is an
+octagonal spiral on metal 5 with a metal 4 underpass, 3 turns of 12 um track
+at 2 um spacing, 189.8 um outer and 109.8 um inner diameter and 1490 um of
+track, the sum of the three turns' octagon perimeters. The modified Wheeler
+expression (Mohan et al., "Simple Accurate Expressions for Planar Spiral
+Inductances", IEEE Journal of Solid-State Circuits, October 1999, section II),
 L = K1 mu0 n^2 d_avg / (1 + K2 rho) with K1 = 2.25 and K2 = 3.55 for an
-octagon, gives L1 + L2 + 2M = 2.297 nH, 0.24% more than needed.
+octagon, sets the outer diameter.
 
 Magic's metal 5 coefficients (6.32 aF/um^2 to substrate and 38.85 aF/um of
-edge) give 126 fF of area and 129 fF of edge, 255 fF in all, split 64, 127 and
-64 fF between the ends and the centre tap. Of the 12 fF estimated between
-windings, the sidewall term, 155/(s + 0.5) aF/um, gives 62 aF/um at 2 um
-spacing over the 1107 um that adjacent turns run side by side, 7 fF across the
-coil with a third of its voltage across each pair of turns, and the metal 4
-underpass is allowed 5 fF. The MIM bridge capacitor is C_B less 12 fF, 103 fF,
-a cap_mim_m3_1 of 7.02 um square.
+edge) give 228.7 fF in all, split 57.2, 114.3 and 57.2 fF between the ends and
+the centre tap. Of the 11.8 fF estimated between windings, the sidewall term,
+155/(s + 0.5) aF/um, gives 62 aF/um at 2 um spacing along the turns that run
+side by side, with a third of the coil's voltage across each pair of turns,
+and the metal 4 underpass is allowed 5 fF. The MIM bridge capacitor is C_B less
+11.8 fF, 86.0 fF, a cap_mim_m3_1 of 6.41 um square.
+
+Each half's series resistance is split into a DC part and a skin part, which
+together give Q = 8 at 5 GHz. The DC part is the kit's res_generic_m5 over half
+the track, 12 um wide and 745 um long, 1.72 ohm at tt, with the kit's sheet
+resistance corners and temperature coefficient. The skin part is 1.551 ohm in
+parallel with 98.7 pH, whose corner lies at 2.5 GHz, so that at 5 GHz the half
+reads 2.88 ohm in series with omega L. A flat 3.37 ohm, as in the earlier coil,
+held the pads' termination at 113 to 114 ohm at 50 MHz, 6 to 9 ohm more than
+the metal gives, and propped up the array's dip near 1 GHz by 1 to 2 dB at
+ff_cold. The split model reads 104.8 to 110.4 ohm at the pads at 50 MHz. With a
+skin corner at 5 GHz instead of 2.5 GHz, the 5 GHz figures were about 3 ohm
+worse. The skin part does not follow corner or temperature.
+
+Input impedance at the band edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The zdd bench (benches/blocks/zdd.sp) drives the front end and the
+termination array at each corner's trimmed code with a differential test
+current and, in a second copy, with 50 ohm ports, and prints Re Zdd at the
+pads at 50 MHz, 1, 3 and 5 GHz, the worst Sdd11 with its frequency, and Zdd of
+the array alone at tp and tn. On the earlier clamps and coil it reproduced the
+ac bench at ff_cold (-14.24 dB and 148.2 ohm at 5 GHz).
+
+Re Zdd at the pads rises at 5 GHz because of the termination array. Above a
+few hundred megahertz its off branches conduct through their switches' drain
+junctions, so its resistance falls from the trimmed 100 ohm towards the value
+with every switch on (77.6 ohm at tt, 66.2 ohm at ff_cold). At code 0 the
+array reads 138 ohm at DC but 70.8 - j20.2 ohm at 5 GHz, as at code 31. The
+pads see this directly near 1 GHz, and the coil, which is built for a 50 ohm
+far end, turns it into a high impedance near 5 GHz. Runs on copies of the zdd
+bench's tt and ff_cold decks, each changing one element of the earlier front
+end, gave these figures (Re Zdd at 5 GHz, then the worst Sdd11):
+
+======================================  ===============  ===============
+Change                                  tt               ff_cold
+======================================  ===============  ===============
+none                                    134.8, -16.57    148.2, -14.24
+coil resistance zero                    143.8, -14.22    161.2, -12.27
+coil resistance split into DC and skin  137.6, -16.01    153.8, -13.48
+tp and tn wiring cancelled              125.6, -17.49    140.8, -14.76
+legs as ideal resistors, no C           100.1, -21.61    98.8, -21.89
+ideal legs, array's 5 GHz capacitance   111.3, -20.40    108.0, -20.50
+bridge capacitor +23 fF                 145.1, -14.65    158.6, -12.83
+bridge capacitor -23 fF                 125.0, -18.75    138.1, -15.78
+CML input removed                       149.1, -14.09    166.4, -12.05
+CML input doubled                       122.8, -19.73    133.0, -16.98
+centre tap +92 fF                       122.9, -19.75    134.4, -16.65
+centre tap -92 fF                       148.4, -14.15    163.6, -12.30
+bond pad cancelled                      132.8, -16.08    146.0, -13.97
+coil substrate all at ct                114.0, -22.25    125.9, -18.04
+======================================  ===============  ===============
+
+With ideal legs the pads read 100.1 and 98.8 ohm at 5 GHz. About three
+quarters of the rise is the array's falling resistance and a quarter its
+capacitance, of which the tp and tn wiring accounts for 7 to 9 ohm. Of the
+coil's own elements, its series resistance damps the rise, and more
+capacitance at the centre tap than designed, or a smaller bridge, lowers it.
+The lever for Sdd11 is therefore the array's off branches above a few hundred
+megahertz, and the coil can only trade the 1.15 GHz dip against the 5 GHz rise.
 
 Clamps
 ------

@@ -7,14 +7,14 @@ module stoic_coil(a, ct, b, vss);
     branch (a, a1) half1;
     branch (ct, b1) half2;
 
-    parameter real l = 859p from (0:inf);
-    parameter real k = 0.333 from [-1:1];
-    parameter real r = 3.37 from [0:inf);
-    parameter real c_bridge = 115f from [0:inf);
-    parameter real c_a = 64f from [0:inf);
-    parameter real c_ct = 167f from [0:inf);
-    parameter real c_b = 64f from [0:inf);
-    parameter real c_clamp = 644f from [0:inf);
+    parameter real l = 734.1p from (0:inf);
+    parameter real k = 0.3333 from [-1:1];
+    parameter real r = 2.88 from [0:inf);
+    parameter real c_bridge = 97.9f from [0:inf);
+    parameter real c_a = 57.2f from [0:inf);
+    parameter real c_ct = 154.3f from [0:inf);
+    parameter real c_b = 57.2f from [0:inf);
+    parameter real c_clamp = 543f from [0:inf);
 
     analog begin
         // equal halves, coupled
