@@ -2,7 +2,7 @@ CELLS := stoic_tcoil stoic_esd stoic_term stoic_comp stoic_cml
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := stoic_esd stoic_term stoic_cml
+LAYOUTS := stoic_esd stoic_term stoic_cml stoic_comp
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 HOME ?= /tmp

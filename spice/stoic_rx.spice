@@ -33,15 +33,10 @@ xdrv0b pre0 vss vss vdd vdd gb0 sky130_fd_sc_hd__clkinv_2
 + rcode4 rcode3 rcode2 rcode1 rcode0 code4 code3 code2 code1 code0
 xterm tp tn rep vtap vdd vss gb4 gb3 gb2 gb1 gb0 rb4 rb3 rb2 rb1 rb0 stoic_term
 
-* comparator input networks
-* the MIM on rep matches the ext pin, so a kick stays common mode
+* comparator with both input networks; a clamp pair on each input
 xesdext ext vdd vss stoic_esd
 xesdrep rep vdd vss stoic_esd
-xpinrep rep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrext ext cmpp vss sky130_fd_pr__res_high_po_5p73 l=2.25
-xrrep rep cmpn vss sky130_fd_pr__res_high_po_5p73 l=2.25
-
-xcomp cmpp cmpn cmpclk cmp cmpb vdd vss stoic_comp
+xcomp ext rep cmpclk cmp cmpb vdd vss stoic_comp
 
 xlegdrv code4 code3 code2 code1 code0 gb4 gb3 gb2 gb1 gb0 vdd vss stoic_legdrv
 

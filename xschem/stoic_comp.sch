@@ -25,7 +25,7 @@ ad=4.35 pd=31.16 as=6.525 ps=46.74
 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -280 370 2 0 {name=l5 sig_type=std_logic lab=xm}
 C {lab_pin.sym} -280 430 2 0 {name=l6 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -320 400 0 0 {name=l7 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -320 400 0 0 {name=l7 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} -280 400 2 0 {name=l8 sig_type=std_logic lab=vss}
 T {lvt pair, 30 um2 each for 1.4 mV offset sigma, L=1 for speed} -220 390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M2 L=1 W=30 nf=4 mult=1
@@ -33,7 +33,7 @@ ad=4.35 pd=31.16 as=6.525 ps=46.74
 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 370 2 0 {name=l9 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 320 430 2 0 {name=l10 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 280 400 0 0 {name=l11 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 280 400 0 0 {name=l11 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 320 400 2 0 {name=l12 sig_type=std_logic lab=vss}
 T {as M1} 380 390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=M3 L=0.5 W=4 nf=2 mult=1
@@ -101,19 +101,19 @@ C {lab_pin.sym} 880 200 0 0 {name=l43 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 920 200 2 0 {name=l44 sig_type=std_logic lab=vdd}
 T {as M9} 980 190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -900 500 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} -900 470 2 0 {name=l45 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -900 470 2 0 {name=l45 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} -900 530 2 0 {name=l46 sig_type=std_logic lab=vss}
 T {2 pF per input turns the kick into common mode} -840 490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -700 500 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} -700 470 2 0 {name=l47 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -700 470 2 0 {name=l47 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} -700 530 2 0 {name=l48 sig_type=std_logic lab=vss}
 T {as C1} -640 490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 470 2 0 {name=l49 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1100 470 2 0 {name=l49 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 1100 530 2 0 {name=l50 sig_type=std_logic lab=vss}
 T {as C1} 1160 490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 500 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 470 2 0 {name=l51 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1300 470 2 0 {name=l51 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 1300 530 2 0 {name=l52 sig_type=std_logic lab=vss}
 T {as C1} 1360 490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1
@@ -244,28 +244,21 @@ C {lab_pin.sym} 3420 430 2 0 {name=l114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3380 400 0 0 {name=l115 sig_type=std_logic lab=q}
 C {lab_pin.sym} 3420 400 2 0 {name=l116 sig_type=std_logic lab=vss}
 T {as M13} 3480 390 0 0 0.25 0.25 {}
-C {capa.sym} -900 800 0 0 {name=CW1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -900 770 2 0 {name=l117 sig_type=std_logic lab=xm}
-C {lab_pin.sym} -900 830 2 0 {name=l118 sig_type=std_logic lab=vss}
-C {capa.sym} -650 800 0 0 {name=CW2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -650 770 2 0 {name=l119 sig_type=std_logic lab=xp}
-C {lab_pin.sym} -650 830 2 0 {name=l120 sig_type=std_logic lab=vss}
-C {capa.sym} -400 800 0 0 {name=CW3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -400 770 2 0 {name=l121 sig_type=std_logic lab=outm}
-C {lab_pin.sym} -400 830 2 0 {name=l122 sig_type=std_logic lab=vss}
-C {capa.sym} -150 800 0 0 {name=CW4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -150 770 2 0 {name=l123 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -150 830 2 0 {name=l124 sig_type=std_logic lab=vss}
-C {capa.sym} 100 800 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 770 2 0 {name=l125 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 100 830 2 0 {name=l126 sig_type=std_logic lab=vss}
-C {capa.sym} 350 800 0 0 {name=CW6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 350 770 2 0 {name=l127 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 350 830 2 0 {name=l128 sig_type=std_logic lab=vss}
-C {capa.sym} 600 800 0 0 {name=CW7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 770 2 0 {name=l129 sig_type=std_logic lab=q}
-C {lab_pin.sym} 600 830 2 0 {name=l130 sig_type=std_logic lab=vss}
-C {capa.sym} 850 800 0 0 {name=CW8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 850 770 2 0 {name=l131 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 850 830 2 0 {name=l132 sig_type=std_logic lab=vss}
-T {wire loads, estimated} -900 880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} -900 800 0 0 {name=R1 L=2.25 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -900 770 2 0 {name=l117 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -900 830 2 0 {name=l118 sig_type=std_logic lab=gatep}
+C {lab_pin.sym} -920 800 0 0 {name=l119 sig_type=std_logic lab=vss}
+T {about 200 ohm, so a zap on ext meets its clamp first} -840 790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} -300 800 0 0 {name=R2 L=2.25 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -300 770 2 0 {name=l120 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -300 830 2 0 {name=l121 sig_type=std_logic lab=gaten}
+C {lab_pin.sym} -320 800 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {as R1, so rep sees the network that ext sees} -240 790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=C5 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 770 2 0 {name=l123 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 300 830 2 0 {name=l124 sig_type=std_logic lab=vss}
+T {about 1 pF on rep, standing for the ext pin's own capacitance} 360 790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 800 0 0 {name=C6 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 770 2 0 {name=l125 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 830 2 0 {name=l126 sig_type=std_logic lab=vss}
+T {dummy that mirrors C5 in the layout, both plates on vss, so ext is not loaded} 960 790 0 0 0.25 0.25 {}

@@ -4,7 +4,7 @@ stoic_comp offset with kickback and decision time
 .param dstart=-10m dend=10m cycles=80 alternate=0
 
 * comparator, loaded by a gate on each output
-xdut inp inn clk q qb vdd 0 stoic_comp
+xdut ext rep clk q qb vdd 0 stoic_comp
 xloadq q 0 0 vdd vdd nq sky130_fd_sc_hd__inv_1
 xloadqb qb 0 0 vdd vdd nqb sky130_fd_sc_hd__inv_1
 vsupply vdd 0 {vdd}
@@ -24,13 +24,10 @@ rrep tapn rep 400
 iext ext 0 1m
 irep rep 0 1m
 
-* input networks as in stoic_rx: clamps, pin or its MIM, 200 ohm poly
+* loads as in stoic_rx: a clamp pair on each input and the ext pin
 cpin ext 0 1p
-xcrep rep 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xesdext ext vdd 0 stoic_esd
 xesdrep rep vdd 0 stoic_esd
-xrext ext inp 0 sky130_fd_pr__res_high_po_5p73 l=2.25
-xrrep rep inn 0 sky130_fd_pr__res_high_po_5p73 l=2.25
 
 * the default reltol stalls near the trip point once the clamps load both inputs
 .option reltol=1e-4
