@@ -112,8 +112,8 @@ foreach i {0 1 2 3 4 5 6 7 8 9 10} {
     cut via1 [expr {[strip $i] - 0.13}] [expr {[lindex $ys 0] + 0.1}] [expr {[strip $i] + 0.13}] [expr {[lindex $ys 1] - 0.1}]
 }
 
-# xm and xp risers outside the pair, equal in length, each across its own gate line;
-# the tail risers likewise run on over both gate lines
+# xm and xp risers outside the pair. Both run the same length, each across its own gate line,
+# and the tail risers run on over both gate lines, so that the two sides see the same crossings.
 foreach s {-1 1} ys [list $xm_y $xp_y] {
     set y [expr {([lindex $ys 0] + [lindex $ys 1]) / 2}]
     via via2 [expr {$s * 7.6}] $y 0.4 0.4
@@ -181,8 +181,8 @@ foreach s {-1 1} {
     via via1 [expr {$s * 5.9}] $op_b 0.26 0.4
 }
 
-# the crossed outputs change rows at the axis, so that on each side the lower row carries
-# that side's output and each output has the same neighbours
+# The crossed outputs change rows at the axis, so that on each side the lower row carries that
+# side's output and both outputs have the same neighbours.
 rect metal2 -5.85 [expr {$om_b - 0.25}] -0.52 [expr {$om_b + 0.25}]
 via via1 -0.7 $om_b
 rect metal1 -0.85 [expr {$om_b - 0.18}] -0.55 [expr {$op_b + 0.15}]
@@ -268,7 +268,8 @@ foreach s {-1 1} names {{M12 M14 M11 M13 M21 M22 M19 M20} {M16 M18 M15 M17 M25 M
 # clk down the axis from the top edge
 rect metal3 -0.15 [expr {$y0 + 2.12}] 0.15 $top
 
-# input networks: 200 ohm, then the gate line along the column's inner edge to the gate's two MIMs
+# input networks: 200 ohm, then the gate line to its two MIMs. The line climbs in metal 3 past
+# the bottom row, clear of C5's plate, and keeps the 1.34 um that capm.11 asks of other metal 3.
 set yg [expr {$yr + 2.12}]
 set ygm [expr {[lindex $ymim 1] - 10.6}]
 set yi [expr {$yr - 2.12}]
