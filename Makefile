@@ -60,14 +60,14 @@ clean:
 # 8 Gb/s those runs are too short for the pads to settle as far.
 build/prbs7_6g.inc: stoic/prbs.py Makefile
 	@mkdir -p build
-	python3 -m stoic.prbs --rate 6e9 --bits 270 --edge 30e-12 --swing 0.1921 --common 1.1 --start 250e-9 --out $@
+	python3 -m stoic.prbs --rate 6e9 --bits 270 --edge 30e-12 --swing 0.1979 --common 1.1 --start 250e-9 --out $@
 build/prbs7_8g.inc: stoic/prbs.py Makefile
 	@mkdir -p build
-	python3 -m stoic.prbs --rate 8e9 --bits 270 --edge 30e-12 --swing 0.1952 --common 1.1 --start 250e-9 --out $@
+	python3 -m stoic.prbs --rate 8e9 --bits 270 --edge 30e-12 --swing 0.2011 --common 1.1 --start 250e-9 --out $@
 # the same drive at 6 Gb/s from 860 ns, around the legs' step in the step bench
 build/prbs7_step.inc: stoic/prbs.py Makefile
 	@mkdir -p build
-	python3 -m stoic.prbs --rate 6e9 --bits 270 --edge 30e-12 --swing 0.1921 --common 1.1 --start 860e-9 --out $@
+	python3 -m stoic.prbs --rate 6e9 --bits 270 --edge 30e-12 --swing 0.1979 --common 1.1 --start 860e-9 --out $@
 
 # whole input at typical
 receiver: all
@@ -92,6 +92,7 @@ crossings: all
 
 mismatch-worst: all
 	signoff sim signoff/stoic.toml trim --corner ss_cold --at vdd=1.98 --samples 30
+	signoff sim signoff/stoic_comp.toml comp_offset --corner tt --samples 30
 
 # trim logic through the stock OpenROAD flow
 .PHONY: flow

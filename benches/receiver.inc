@@ -2,11 +2,18 @@
 .include rx_bench.inc
 .param vdd=1.8 vload=1.8
 
-* pad drive, 384 mVppd open circuit
-* The input is about 108 ohm at DC with the coils' series resistance, so the
-* pads settle at 200 mVppd in PRBS7's longest runs.
-rsrcp srcp padp 50
-rsrcn srcn padn 50
+* pad drive, about 396 mVppd open circuit at tt
+* The pads' settled amplitude follows the coils' metal 5 resistance and the
+* array over the corners, so each corner's drive is scaled to settle them at
+* 200 mVppd in PRBS7's longest runs. The corner is told by its supply and
+* temperature.
+.param drive_tt=1 drive_ss_hot=0.9736 drive_ss_cold=0.9991 drive_ff_cold=1.0190 drive_ff_hot=1.0061
+bdrivep drvp 0 v = 1.1 + ({vdd} < 1.7 ? (temper > 50 ? {drive_ss_hot} : {drive_ss_cold})
++ : ({vdd} > 1.9 ? (temper > 50 ? {drive_ff_hot} : {drive_ff_cold}) : {drive_tt})) * (v(srcp) - 1.1)
+bdriven drvn 0 v = 1.1 + ({vdd} < 1.7 ? (temper > 50 ? {drive_ss_hot} : {drive_ss_cold})
++ : ({vdd} > 1.9 ? (temper > 50 ? {drive_ff_hot} : {drive_ff_cold}) : {drive_tt})) * (v(srcn) - 1.1)
+rsrcp drvp padp 50
+rsrcn drvn padn 50
 cpadp padp 0 50f
 cpadn padn 0 50f
 

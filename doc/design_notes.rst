@@ -579,8 +579,8 @@ through the precharge for the search to take at the next rising edge.
 ========  =========  =================================================
 Port      Direction  Function
 ========  =========  =================================================
-inp       input      ext side, through 200 ohm
-inn       input      rep side, through 200 ohm
+inp       input      ext, through the cell's own 200 ohm
+inn       input      rep, through the cell's own 200 ohm
 clk       input      high to evaluate, low to precharge (nor2b output)
 q         output     1 when inp was above inn at the last evaluation
 qb        output     complement of q
@@ -607,26 +607,50 @@ M7 to M10              pfet_01v8      1/0.15            output and drain prechar
 M19, M23 and M20, M24  pfet, nfet     0.42, 1.5 / 0.15  first inverters, low threshold
 M21, M25 and M22, M26  pfet, nfet     1.5, 0.42 / 0.15  second inverters, high threshold
 M11 to M18             pfet, nfet     1/0.15            SR latch
-C1 to C4               cap_mim_m3_1   22 x 22           0.98 pF each, two at each input
+C1 to C4               cap_mim_m3_1   22 x 22           0.98 pF each, two at each gate
+C5                     cap_mim_m3_1   22 x 22           on inn, in place of a pin
+C6                     cap_mim_m3_1   22 x 22           dummy of C5, both plates on vss
+R1, R2                 res_high_po    5.73/2.25         about 200 ohm, input to gate
 =====================  =============  ================  =======================
 
 The pair kicks back about 45 fC into each input at every decision (15 mV of
-common mode at tt). ext and rep therefore carry equal networks in stoic_rx, so
-that the kick is a common-mode step: a clamp pair, about 1 pF (the pin on ext,
-a 22 um MIM on rep), then a res_high_po_5p73 of 2.25 um (about 200 ohm) into
-about 2 pF of MIM at the comparator input.
+common mode at tt). ext and rep therefore carry equal networks, so that the
+kick is a common-mode step: a clamp pair, about 1 pF (the pin on ext, C5 on
+rep), then a res_high_po_5p73 of 2.25 um (about 200 ohm) into about 2 pF of MIM
+at the gate. Both networks sit inside stoic_comp, so they are drawn together
+and alike, and only the clamp pairs on ext and rep stay in stoic_cal. C6 on the
+inp side is not connected to ext, because the pin already gives ext its 1 pF,
+and keeps the layout's two halves alike.
+
+The layout is mirror-symmetric about a vertical axis. The input pair is one
+nfet_01v8_lvt of ten fingers, a dummy at each end and A A B B B B A A between,
+so that both devices share one centroid. The latch, the inverters, the SR
+latch, the series resistors and the two columns of MIM are mirrored about the
+axis, and clk runs down it in metal 3. The crossed outputs change rows at the
+axis, and xm and xp run on either side of the tail line with risers of equal
+length, so that the two halves carry the same wiring. The cell is 5848 um^2,
+mostly the two MIM columns. signoff puts 345.2 fF of wiring in it, about
+100 fF on each gate net from the MIMs' edges and 47 fF on inn from C5's top
+plate. A first drawing read -1 mV of offset at tt, because outm had more
+neighbours than outp and xm ran beside a gate line while xp ran beside the
+tail. The clock crosses the pair's two centre fingers, both B, so clk couples
+0.45 fF to the rep side's gate and 0.10 fF to the ext side's, which moved the
+offset by less than the bench's 0.25 mV step.
 
 The kit models mismatch as a threshold shift only (``delvto`` in the ``_mm``
 sections, with A_VT of 5.456 mV um for nfet_01v8_lvt, 3.356 mV um for nfet_01v8
 and 5.856 mV um for pfet_01v8). Pelgrom's rule gives 1.41 mV for the pair and
 0.30 mV for the nfet latch, 1.44 mV of offset sigma in all. Thirty fixed-seed
-mismatch samples of the comparator bench (``signoff sim signoff/stoic.toml
-comp_offset --corner tt --samples 30``) give offsets from -3.25 to +3.00 mV
-with a sigma of 1.61 mV, 4.8 mV at 3 sigma against a budget of 6 mV, and
-decision times from 1.20 to 1.25 ns.
+mismatch samples of the drawn comparator at tt (the comparator's configuration
+on 2026-12-24, extracted; ``make mismatch-worst`` repeats them outside CI) give offsets from -2.5 to
++3.5 mV, 4.60 mV at 3 sigma against a budget of 6 mV, and decision times from
+1.59 to 1.65 ns. Without mismatch the offset reads -0.25 mV at tt, ss_hot and
+ff_cold, and the decision takes 1.62, 2.24 and 1.19 ns, against 1.14 ns at tt
+for the schematic with estimated wire loads, because the output and drain
+nodes carry about 12 fF of drawn wiring instead of 1 to 2 fF.
 
-The comp_offset bench carries both input networks and a 1 pF pin estimate on
-ext, clocks the comparator through sky130_fd_sc_hd__nor2b_1 and ramps the tap
+The comp_offset bench loads ext and rep with a clamp pair each and ext with a
+1 pF pin estimate, clocks the comparator through sky130_fd_sc_hd__nor2b_1 and ramps the tap
 difference from -10 mV to +10 mV over 80 decisions. Without mismatch the offset
 is read at 0.25 mV resolution, with exactly one change of decision over the
 ramp in every run. Decision time runs from clk at half of vdd to the falling
