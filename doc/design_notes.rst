@@ -1072,3 +1072,30 @@ Design failures
 - Clamp bound set from its measurement. The esd_cap row sat 1.3% above the
   measured ss_hot value, guarded no budget and tripped once the clamps were
   redrawn. It now follows from the coil's design C_L plus 5% of C_L.
+- Source metal sized for an even build-up. The redrawn clamps' first source
+  strip assumed its current grew evenly along it, which left 15.6 mA in 0.42 um
+  of metal 1 ahead of the first via1 (0.103 A/um^2). The metal now widens ahead
+  of each contact whose current joins it, and metal 2 starts 1.8 um from the
+  strip's end with four via1 rather than three.
+- Clamp wiring aim missed. The redrawn pair's wiring at io is 221.9 fF against
+  an aim of about 160 fF, because the kit's generated devices alone carry
+  134 fF of local interconnect and metal 1 along their 0.48 um pitch. The coil
+  was resized for the pair as drawn.
+- Comparator offset from the layout. The first drawn comparator read -1 mV
+  without mismatch, because one output had more neighbours than the other and
+  one drain node ran beside a gate line. The outputs now change rows at the
+  axis and both drain nodes run beside the tail line.
+- Coil sized for tt. Designed for the C_L at tt, the resized coil left the
+  worst Sdd11 at -14.55 dB (ff_cold, 5 GHz). It is designed for the fast
+  corners' C_L, which balances the array's dip near 1.15 GHz against the rise
+  at 5 GHz (-15.11 dB).
+- Shared bias in the zdd bench. Two copies of the front end on one 100 uA bias
+  pin halved each CML tail, and the bench read 150.2 ohm against the ac
+  bench's 148.2 ohm at 5 GHz. Each copy now has its own bias source.
+- Comparison in a control block. In a nutmeg ``let``, ``>`` redirects output,
+  so ``v(celsius) > 50`` wrote a file named 50. Control blocks use ``gt``,
+  ``lt`` and ``ne``.
+- Drive set at tt alone. With the coil's metal 5 resistance the pads settled
+  at 190.5 to 199.4 mVppd over the corners from one drive, outside the 2% of
+  the specification's drive. Each corner's drive is now scaled in the receiver
+  bench, and the pad_settled row holds 196 to 204 mVppd.
