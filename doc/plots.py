@@ -176,15 +176,21 @@ def plot_ac(ports, figures, text, out):
     axes.legend(fontsize=8, loc="lower right")
     save(fig, out / "sdd11.png", text)
 
-    # real part of the differential input impedance
-    fig, axes = figure("Real part of Zdd against frequency", text)
+    # differential input impedance at tt and at the corner of the worst Sdd11
+    worst_corner = max(figures, key=lambda corner: figures[corner]["sdd11"])
+    fig, axes = figure(f"Zdd against frequency at tt and {worst_corner}, the worst Sdd11", text)
     mark_band(axes)
-    for corner, (freq, first, second) in ports.items():
-        z = sparams.z_from_ports(*sparams.port_matrices(freq, first, second))
-        axes.plot(freq, sparams.zdd(z).real, color=COLOURS.get(corner), label=corner)
+    for corner in dict.fromkeys(["tt", worst_corner]):
+        if corner not in ports:
+            continue
+        freq, first, second = ports[corner]
+        z = sparams.zdd(sparams.z_from_ports(*sparams.port_matrices(freq, first, second)))
+        axes.plot(freq, z.real, color=COLOURS.get(corner), label=f"{corner}, real")
+        axes.plot(freq, z.imag, color=COLOURS.get(corner), linestyle=":", label=f"{corner}, imaginary")
     axes.axhline(100, color="tab:red", linestyle="--", linewidth=1, label="100 ohm")
+    axes.axhline(0, color="0.5", linewidth=0.6)
     frequency_axis(axes, 20e9)
-    axes.set_ylabel("Re(Zdd) (ohm)")
+    axes.set_ylabel("Zdd (ohm)")
     axes.legend(fontsize=8, loc="lower left")
     save(fig, out / "zdd.png", text)
 
