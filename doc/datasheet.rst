@@ -21,14 +21,14 @@ Block diagram
                     |           tn --[ leg n ]---+     (padn alike)
              clamp pair, CML input
                                           stoic_term: 2 legs x 8 slices + replica
-    vtap --[ replica slice ]-- rep --> 1 mA   clamps, 1 pF MIM, 200 ohm --+
-    vtap --[ R_ext 400 ohm ]-- ext --> 1 mA   clamps, pin,      200 ohm --+-- stoic_comp
+    vtap --[ replica slice ]-- rep --> 1 mA   clamps --+-- stoic_comp: 1 pF MIM on rep,
+    vtap --[ R_ext 400 ohm ]-- ext --> 1 mA   clamps --+   200 ohm and 2 pF a side
                                            stoic_sar -- code[4:0] -- drivers -- legs and replica
     ctp, ctn --> stoic_cml --> outp, outn (200 ohm loads, 2 mA tail from ibias)
 
 The cells are stoic_tcoil (coil model and bridge MIM), stoic_esd (clamp
 pair), stoic_term (termination legs and replica slice), stoic_comp
-(StrongARM comparator), stoic_cml (gain stage) and stoic_sar (trim search,
+(StrongARM comparator with its input networks), stoic_cml (gain stage) and stoic_sar (trim search,
 SystemVerilog). stoic_rx assembles them with sky130_fd_sc_hd gate drivers
 and a nor2b comparator clock. The views and sizes of every cell are given
 under `Blocks`_.
@@ -738,8 +738,8 @@ is a lumped model with no layout.
    * - stoic_comp
      - yes
      - no
-     - none
-     - no
+     - Magic script
+     - capacitance only
      - no
      - no
      - no
@@ -784,22 +784,22 @@ no model.
      - Area (um^2)
      - Source
    * - stoic_tcoil
-     - 207 outer diameter
+     - 189.8 outer diameter
      -
      - not drawn, an octagonal spiral of 3 turns on metal 5 (Design notes,
-       T-coil, Outline), two in stoic_rx
+       T-coil), two in stoic_rx
    * - stoic_esd
-     - 39.20 by 34.82
-     - 1,365
+     - 39.20 by 35.12
+     - 1,377
      - GDS bounding box, four in stoic_rx
    * - stoic_term
      - 563.40 by 112.85
      - 63,580
      - GDS bounding box
    * - stoic_comp
-     - not drawn
-     -
-     -
+     - 84.46 by 69.24
+     - 5,848
+     - GDS bounding box, with both input networks
    * - stoic_cml
      - 58.30 by 34.60
      - 2,017
@@ -815,15 +815,16 @@ no model.
      -
 
 The bounding boxes are those of the top cells that ``make layouts`` wrote
-on 2026-12-23 from this revision's layout scripts, read with klayout's
+on 2026-12-24 from this revision's layout scripts, read with klayout's
 Python module.
 
 Layout
 ------
 
-The clamp pair, the termination array with its replica and the gain stage
-are drawn in Magic from the kit's device generators (``make layouts``). Each
-passed DRC and LVS in its own configuration in CI's run of 2026-12-23. The
+The clamp pair, the termination array with its replica, the comparator with
+its input networks and the gain stage are drawn in Magic from the kit's
+device generators (``make layouts``). Each passed DRC and LVS in its own
+configuration in CI's run of 2026-12-24. The
 pictures are drawn from
 their GDS by ``make layout-png`` in the kit's layer colours. They show
 layouts, not simulations.
@@ -831,13 +832,19 @@ layouts, not simulations.
 .. figure:: layout_stoic_esd.png
 
    Clamp pair (stoic_esd), with the nfet below, inside its second ring, and
-   the pfet above. Drawn by ``make layouts`` and pictured by
-   ``make layout-png`` on 2026-12-23.
+   the pfet above, joined by the metal 4 io spine. Drawn by
+   ``make layouts`` and pictured by ``make layout-png`` on 2026-12-24.
 
 .. figure:: layout_stoic_term.png
 
    Termination array with its replica (stoic_term). Drawn by
    ``make layouts`` and pictured by ``make layout-png`` on 2026-12-23.
+
+.. figure:: layout_stoic_comp.png
+
+   Comparator with its input networks (stoic_comp), mirror-symmetric about
+   the clock's vertical axis, with the MIM columns at the sides. Drawn by
+   ``make layouts`` and pictured by ``make layout-png`` on 2026-12-24.
 
 .. figure:: layout_stoic_cml.png
 
@@ -847,9 +854,9 @@ layouts, not simulations.
 Limitations
 -----------
 
-- The coil is a lumped model of a 3-turn, 207 um octagonal spiral on metal
-  5. It is not drawn, and Magic extracts no inductance.
+- The coil is a lumped model of a 3-turn, 189.8 um octagonal spiral on metal
+  5, and the only cell simulated from its schematic. It is not drawn, and
+  Magic extracts no inductance.
 - Extraction is capacitance only. The tp and tn buses add about 0.5 ohm by
   hand calculation, which the figures above do not include.
-- The comparator, its input networks and the gate drivers are schematics.
 - The trim is valid near the temperature at which it ran.
