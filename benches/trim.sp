@@ -36,21 +36,25 @@ run
 let search_code = (v(xdut.rcode0)+2*v(xdut.rcode1)+4*v(xdut.rcode2)+8*v(xdut.rcode3)+16*v(xdut.rcode4))/v(vdd)
 wrdata trim.txt search_code v(ext) v(rep)
 
-* comparator input, rep less ext, at each of the five decisions against its value
-* 9.9 ns later, just before the comparator resets; the clock's kicks move ext and
-* rep alike, so the difference is what the decision sees
+* comparator input, rep less ext, over each of the five evaluations: from the
+* comparator clock's rise at 10% of the supply, before its tail conducts and
+* kicks the inputs, to the start of its fall at 90%, just before the reset;
+* the clock's kicks move ext and rep alike, so the difference is what the
+* decision sees
 let input = v(rep) - v(ext)
-let half = 0.5*v(vdd)[0]
+let low = 0.1*v(vdd)[0]
+let high = 0.9*v(vdd)[0]
 let settle = 0
 let decision = 1
 while decision le 5
   let tdecision = -1
-  meas tran tdecision when v(xdut.xtrim.xcal.cmpclk)=$&half rise=$&decision
-  if tdecision lt 0
-    echo "error: no comparator clock edge for decision $&decision"
+  let tend = -1
+  meas tran tdecision when v(xdut.xtrim.xcal.cmpclk)=$&low rise=$&decision
+  meas tran tend when v(xdut.xtrim.xcal.cmpclk)=$&high fall=$&decision
+  if tdecision lt 0 or tend lt tdecision
+    echo "error: no comparator clock edges for decision $&decision"
     quit 1
   end
-  let tend = tdecision + 9.9n
   let start = 1e3
   let stop = 1e3
   meas tran start find input at=$&tdecision

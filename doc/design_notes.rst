@@ -41,17 +41,15 @@ decision: 30 ns less the logic's 3 ns output budget (see Trim logic flow).
 The replica's switches have their own bus (rb) and drivers, a sixteenth of the
 legs' load, so a trial moves them within 0.4 to 0.6 ns of the drivers' inputs
 (see Gate drivers). The trim bench prints settle_mv, the largest change of the comparator's input
-(rep less ext) over the five decisions, each from the comparator clock's rising
-edge at half the supply to 9.9 ns later, just before the comparator resets.
-The bench takes the five edges from the clock itself, so a change of the
-search's timing moves the instants with it, and a missing edge or value stops
-the run with exit status 1 (shown once on a copy of the tt run cut off at
-220 ns, which ended "no comparator clock edge for decision 5"). The clock's
-kicks move ext and rep alike, so the difference is what the decision sees. The
-trim_settle row holds it under 1 mV (0.15 LSB) at every corner and both supply
-ends. The trim bench at tt gave 0.30 and 0.47 mV at 1.98 and 1.62 V
-(``signoff sim``, 2026-12-24, schematic comparator), against 0.14 and 0.15 mV
-when the instants were fixed at 70 ns and so on, 0.36 ns ahead of the edge.
+(rep less ext) over the five evaluations, each from the comparator clock's
+rise through 10% of the supply, before the tail conducts, to the start of its
+fall through 90%, just before the reset. The bench takes these instants from
+the clock itself, so a change of the search's timing moves them with it, and a
+missing edge or value stops the run with exit status 1 (shown once on a copy
+of the tt run cut off at 220 ns, which ended "no comparator clock edges for
+decision 5"). The clock's kicks move ext and rep alike, so the difference is
+what the decision sees. The trim_settle row holds it under 1 mV (0.15 LSB) at
+every corner and both supply ends. Figures are in the Results section.
 
 The fifth decision, on the tenth rising edge after release, ends the search.
 On that edge the legs take rcode, done rises and cal_on falls, so the legs
@@ -1099,3 +1097,9 @@ Design failures
   at 190.5 to 199.4 mVppd over the corners from one drive, outside the 2% of
   the specification's drive. Each corner's drive is now scaled in the receiver
   bench, and the pad_settled row holds 196 to 204 mVppd.
+- Decision instant inside the comparator's kick. Taken at the comparator
+  clock's half-supply crossing, the trim bench's settle_mv read up to
+  0.99 mV at ss_cold and 1.62 V with the drawn comparator, because by then
+  its tail conducted and the decision's own kick, which depends on the
+  result, was in the input. The window now opens at 10% of the clock's rise
+  (0.15 mV there) and closes at 90% of its fall.
