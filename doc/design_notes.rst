@@ -163,18 +163,24 @@ array, the codes stepped by sources with 50 ps edges). Of the gb buses' charge,
 heaviest and the slowest.
 
 =========================================  =======  =======  =======  =======  =======
-drivers bench, 2026-12-23                  tt       ss_hot   ss_cold  ff_cold  ff_hot
+drivers bench, 2026-12-24                  tt       ss_hot   ss_cold  ff_cold  ff_hot
 =========================================  =======  =======  =======  =======  =======
-Legs' spread, to 10000 and back (ps)       132,     138,     355,     162,     263,
-                                           107      221      156      53       129
-Replica's spread, to 10000 and back (ps)   148,     231,     223,     124,     179,
-                                           133      182      264      130      184
-Slowest legs' delay (ns)                   0.96     1.41     1.55     0.78     0.96
+Legs' spread, to 10000 and back (ps)       118,     122,     328,     147,     250,
+                                           145      254      196      65       113
+Replica's spread, to 10000 and back (ps)   147,     230,     222,     124,     179,
+                                           131      182      264      130      183
+Slowest legs' delay (ns)                   1.01     1.48     1.64     0.81     1.00
 Termination at 01111, 10000 (ohm)          101.4,   119.2,   111.9,   86.4,    92.5,
                                            99.5     117.0    109.8    84.8     90.8
-Highest and lowest during the steps (ohm)  127.3,   139.7,   145.7,   111.3,   105.4,
-                                           99.5     116.9    109.8    84.7     88.3
+Highest and lowest during the steps (ohm)  127.8,   140.4,   146.2,   111.7,   106.2,
+                                           99.5     116.9    109.8    84.7     88.6
 =========================================  =======  =======  =======  =======  =======
+
+The corner table is from ``signoff sim signoff/stoic.toml drivers`` on
+2026-12-24, with the kit's cells extracted from their own layouts. The
+per-bit delays above were read on 2026-12-23 with the cells' schematics, and
+the extracted cells moved the spreads at tt by at most 38 ps and the slowest
+delay by 0.05 ns.
 
 The termination rises for a few hundred picoseconds during each step even with
 the gates aligned, because a pfet switch stops conducting early in its gate's
@@ -660,17 +666,19 @@ stops the bench with exit status 1, which signoff reports as a failure.
 Corners, crossings and mismatch
 -------------------------------
 
-The block benches give these figures at the five corners (``make blocks``, 2026-12-23). The
-term_code rows were run after the replica's fifth unit became 5.0 um, and again
-after the replica got its own gate bus with the same figures. The cml rows
-at tt, ss_cold and ff_hot were run again after the power-down devices were
-added (``signoff sim signoff/stoic_cml.toml cml``) with the same figures to
-the rounding shown. The other blocks have not changed since their runs.
+The block benches give these figures at the five corners (``make blocks``).
+The esd_cap and comp_offset rows are from ``signoff sim`` on 2026-12-24, on
+the redrawn clamps and the drawn comparator. The other rows are from the
+run of 2026-12-23: the term_code rows after the replica's fifth unit became
+5.0 um and again after the replica got its own gate bus, and the cml rows at
+tt, ss_cold and ff_hot again after the power-down devices were added
+(``signoff sim signoff/stoic_cml.toml cml``), with the same figures to the
+rounding shown. Those blocks have not changed since.
 
 =================================  ======  ======  =======  =======  ======
 Figure                             tt      ss_hot  ss_cold  ff_cold  ff_hot
 =================================  ======  ======  =======  =======  ======
-esd_cap: clamp pair (fF)           643.9   672.3   665.2    616.3    620.6
+esd_cap: clamp pair (fF)           543.4   571.8   564.7    515.7    520.1
 cml: tail (mA)                     2.016   2.005   2.003    2.021    2.029
 cml: above saturation (mV)         167.6   108.3   115.8    227.6    223.6
 cml: gain (dB)                     6.18    6.51    7.87     7.87     4.45
@@ -683,8 +691,8 @@ term_code: code 0 at 5 GHz (ohm)   70.8    81.0    76.0     61.4     65.7
 term_code: code 31 at 5 GHz (ohm)  72.0    82.2    77.1     62.6     66.8
 term_code: C at code 0 (fF)        118.5   116.5   118.5    122.5    119.3
 term_code: replica error           0.17%   0.14%   0.46%    0.21%    0.18%
-comp_offset: offset (mV)           0       0       0        0        0
-comp_offset: decision (ns)         1.21    1.67    1.85     0.91     0.93
+comp_offset: offset (mV)           -0.25   -0.25   0        -0.25    -0.25
+comp_offset: decision (ns)         1.62    2.24    2.56     1.19     1.22
 =================================  ======  ======  =======  =======  ======
 
 ``make crossings`` runs each block's bench and the trim, ac and receiver

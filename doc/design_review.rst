@@ -392,6 +392,81 @@ Design review
        (``nproc``), against 2261 s before the modes; the trim bench and the
        ac bench's search now let the step grow to 250 ps where no data flows
        (the trim bench at tt 55 s of ngspice instead of 132 s, same figures).
+   * - J1
+     - Half of the clamp pair's 644 fF at tt was wiring (322 fF at io), which
+       cost 0.4 GHz of bandwidth and 2 dB of Sdd11 when the coil was resized
+       around it; the -15 dB stretch row was missed at ff_cold.
+     - medium
+     - The drains rise through vias to a metal 3 band and a metal 4 spine
+       clear of the rails, and the sources carry metal 1 widened in steps
+       with metal 2 only near their ends, every section still at
+       0.1 A/um^2. The wiring at io is 221.9 fF, not the aim of about
+       160 fF, because the kit's generated devices alone carry 134 fF; the
+       coil was resized for the pair as drawn.
+     - esd_cap row, at most 583 fF from the coil's design C_L (543.4 fF at
+       tt); the notes' zap-path table read from the GDS; sdd11, its stretch
+       row and bandwidth in CI.
+   * - J2
+     - flow_output_delay's bound sat 0.2% above its result, with the cosim
+       delay set to the same figure.
+     - medium
+     - The cosim's output delay is the 3 ns output budget and the flow row
+       holds the routed logic to 3 ns.
+     - flow_output_delay (2.62 ns) and trim_settle at both supply ends in
+       CI, with the logic's outputs 3 ns late.
+   * - J3
+     - README carried no table of results.
+     - low
+     - README opens with the IP, its block diagram and a table of every row
+       of the specification: limit, worst figure and corner, view and run.
+     - README.
+   * - J4
+     - The termination at the pads at 50 MHz (113 to 114 ohm) was not given,
+       and the coil model's flat 3.37 ohm was in circuit at DC.
+     - low
+     - Each half's series resistance is the kit's res_generic_m5 over half
+       the track, plus a skin branch that gives Q = 8 at 5 GHz. The ac
+       bench reports Re Zdd at the pads at 50 MHz and 5 GHz, and the
+       datasheet gives it beside the termination at tp and tn.
+     - zdd_50m and zdd_5g reported rows.
+   * - J5
+     - The trim bench read the comparator's input at fixed instants, so a
+       change of the search's timing would measure other instants.
+     - low
+     - The window of each evaluation runs from the comparator clock's rise
+       at 10% of the supply to the start of its fall, each instant from
+       ``meas ... when`` preset to -1, and a missing one ends the run with
+       exit status 1 (shown once on a copy cut off at 220 ns).
+     - trim_settle row.
+   * - J6
+     - The worst Sdd11 lay at 5 GHz, where Re Zdd rose to 124 to 148 ohm,
+       while the notes blamed the in-band termination.
+     - medium
+     - The zdd bench and runs that change one element at a time name the
+       cause: the array's off branches conduct through their switches'
+       junctions above a few hundred megahertz, and the coil, built for a
+       50 ohm far end, turns the array's fall into a rise at the band edge.
+       Zdd is plotted at tt and the worst corner.
+     - zdd bench (``make blocks``); ac bench; the datasheet's Zdd curve.
+   * - K4
+     - Cutting the clamps' wiring moves the coil, its series resistance and
+       the pads' settled amplitude, which no row held; esd_cap's bound would
+       sit far above the new pair.
+     - medium
+     - The drive is scaled at each corner so that the pads settle at
+       200 mVppd, a row holds 196 to 204 mVppd, and esd_cap's bound is the
+       pair at tt plus 5% of the coil's design C_L.
+     - pad_settled row; esd_cap row.
+   * - K5
+     - Choosing the flattest Zdd could have moved L, k or C_B off the
+       specification's rule.
+     - low
+     - The rule stays exact. The coil is designed for the fast corners' C_L
+       (783 fF), which balances the array's dip near 1.15 GHz against the
+       rise at 5 GHz at ff_cold; the elements outside the rule were tried and
+       left as they are.
+     - the notes' coil values against L = 3 R^2 C_L / 8, k = 1/3 and
+       C_B = C_L / 8; sdd11 rows.
 
 Figures are from CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, with
 the clamps, the termination array and the gain stage extracted and the
@@ -399,8 +474,9 @@ coil, the comparator and the drivers schematic, unless another run is
 named. R1 to R8 were found in the plan before design, S1 in a second reading
 of it, F1 to F10 in the first cut (read as netlists, benches and waveforms,
 and re-measured at tt with independent decks), P1 to P5 in the plan as
-changed after the first cut, G1 to G11 in the drawn core, and H1 to H5 in
-the plan for the modes.
+changed after the first cut, G1 to G11 in the drawn core, H1 to H5 in
+the plan for the modes, J1 to J6 in the core after the clamps, timing and
+documents, and K4 and K5 in the plan for the equalizer.
 
 Design history
 --------------
