@@ -220,7 +220,8 @@ def model_cards(code, leg, coil, gain):
     for bit in range(fit.BITS):
         for key in ("g", "s", "cj"):
             leg_values[f"{key}{bit}"] = leg[f"{key}{bit}"]
-    coil_values = {key: coil[key] for key in ("l", "k", "r", "c_bridge", "c_a", "c_ct", "c_b", "c_clamp")}
+    coil_values = {key: coil[key] for key in ("l", "k", "r", "r_skin", "l_skin", "c_bridge", "c_a", "c_ct", "c_b",
+                                              "c_clamp")}
     gain_values = {key: gain[key] for key in ("gain", "pole", "r_out", "c_in", "i_tail")}
     return "\n".join([card("leg", "stoic_leg", leg_values), card("coil", "stoic_coil", coil_values),
                       card("gain", "stoic_gain", gain_values)])
@@ -306,6 +307,8 @@ def main():
     print(f"coil_l_ph = {coil['l'] * 1e12:.2f}")
     print(f"coil_k = {coil['k']:.4f}")
     print(f"coil_r_ohm = {coil['r']:.3f}")
+    print(f"coil_r_skin_ohm = {coil['r_skin']:.3f}")
+    print(f"coil_l_skin_ph = {coil['l_skin'] * 1e12:.2f}")
     print(f"coil_c_bridge_ff = {coil['c_bridge'] * 1e15:.2f}")
     for name in ("c_a", "c_ct", "c_b", "c_clamp"):
         print(f"coil_{name}_ff = {coil[name] * 1e15:.2f}")

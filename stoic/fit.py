@@ -87,11 +87,13 @@ def fit_termination(codes, ohm, sweeps):
 def coil_admittance(freq, p):
     """Nodal admittance of the coil network, nodes (a, ct, b) against vss, (nf, 3, 3).
 
-    L1 runs from a to ct and L2 from ct to b, each with its series r, and
+    L1 runs from a to ct and L2 from ct to b, each in series with its DC
+    resistance r and its skin branch, r_skin in parallel with l_skin, and
     their mutual inductance is k l. c_clamp is not part of it.
     """
     s = 2j * np.pi * np.asarray(freq, float)
-    z = s * p["l"] + p["r"]
+    skin = p["r_skin"] * s * p["l_skin"] / (p["r_skin"] + s * p["l_skin"])
+    z = s * p["l"] + p["r"] + skin
     m = s * p["k"] * p["l"]
 
     # branch voltages (a - ct, ct - b) from the nodes, and the halves' admittance
@@ -113,7 +115,8 @@ def fit_coil(freq, y):
     """Coil parameters from its nodal admittance, (nf, 3, 3) over the nodes a, ct and b.
 
     The row sums are the capacitance to vss at each node. The halves, their
-    coupling, their resistance and the bridge follow by least squares.
+    coupling, their DC resistance, their skin branch and the bridge follow by
+    least squares.
     """
     freq = np.asarray(freq, float)
     y = np.asarray(y)
@@ -131,6 +134,7 @@ def fit_coil(freq, y):
 
     def params(x):
         return {"l": x[0] * 1e-12, "k": x[1], "r": x[2], "c_bridge": x[3] * 1e-15,
+                "r_skin": x[4], "l_skin": x[5] * 1e-12,
                 "c_a": shunt[0], "c_ct": shunt[1], "c_b": shunt[2]}
 
     scale = np.abs(y).max(axis=(1, 2))[:, None, None]
@@ -139,9 +143,10 @@ def fit_coil(freq, y):
         error = (coil_admittance(freq, params(x)) - y) / scale
         return np.concatenate([error.real.ravel(), error.imag.ravel()])
 
-    start = [l_guess * 1e12, k_guess, max(z[0, 0].real, 0.1), 50]
-    found = least_squares(residual, start, bounds=([1, -0.99, 0, 0], [1e5, 0.99, 1e3, 1e5]),
-                          x_scale=[abs(start[0]), 0.3, 1, 50])
+    # the skin branch starts with its corner near 2.5 GHz
+    start = [l_guess * 1e12, k_guess, max(z[0, 0].real, 0.1), 50, 1, 60]
+    found = least_squares(residual, start, bounds=([1, -0.99, 0, 0, 0, 0.01], [1e5, 0.99, 1e3, 1e5, 1e3, 1e5]),
+                          x_scale=[abs(start[0]), 0.3, 1, 50, 1, 60])
     if not found.success:
         raise ValueError(f"the coil fit did not converge: {found.message}")
     p = params(found.x)

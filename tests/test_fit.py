@@ -9,7 +9,7 @@ FREQ = 100e6 * 10 ** (np.arange(24) / 10)
 LEG = {"g_fixed": 14.2e-3, "share": 0.06, "tau": 0.45e-9, "c_end": 180e-15,
        "branches": [0.41e-3, 0.79e-3, 1.63e-3, 3.1e-3, 6.4e-3]}
 
-COIL = {"l": 644e-12, "k": 0.333, "r": 2.53, "c_bridge": 86e-15,
+COIL = {"l": 644e-12, "k": 0.333, "r": 1.5, "r_skin": 1.4, "l_skin": 89e-12, "c_bridge": 86e-15,
         "c_a": 52e-15, "c_ct": 145e-15, "c_b": 61e-15}
 
 
@@ -42,40 +42,45 @@ def code_sweep():
 def coil_nodal(freq, p):
     """Nodal admittance of the coil by modified nodal analysis with inductor currents.
 
-    Unknowns are the nodes a, ct, b, a1, b1 and the currents of L1 (a to a1)
-    and L2 (ct to b1); a, ct and b are held in turn at 1 V.
+    Unknowns are the nodes a, ct, b, a1, b1, a2, b2 and the currents of L1
+    (a to a1), L2 (ct to b1) and the skin inductances (a2 to ct, b2 to b);
+    a, ct and b are held in turn at 1 V.
     """
     y = np.empty((len(freq), 3, 3), complex)
     for n, f in enumerate(freq):
         s = 2j * np.pi * f
-        matrix = np.zeros((7, 7), complex)
+        matrix = np.zeros((11, 11), complex)
 
         def admit(i, j, value):
             for row, col, sign in ((i, i, 1), (j, j, 1), (i, j, -1), (j, i, -1)):
                 if row is not None and col is not None:
                     matrix[row, col] += sign * value
 
-        admit(3, 1, 1 / p["r"])
-        admit(4, 2, 1 / p["r"])
+        admit(3, 5, 1 / p["r"])
+        admit(4, 6, 1 / p["r"])
+        admit(5, 1, 1 / p["r_skin"])
+        admit(6, 2, 1 / p["r_skin"])
         admit(0, 2, s * p["c_bridge"])
         admit(0, None, s * p["c_a"])
         admit(1, None, s * p["c_ct"])
         admit(2, None, s * p["c_b"])
-        for current, (plus, minus) in ((5, (0, 3)), (6, (1, 4))):
+        for current, (plus, minus) in ((7, (0, 3)), (8, (1, 4)), (9, (5, 1)), (10, (6, 2))):
             matrix[plus, current] += 1
             matrix[minus, current] -= 1
             matrix[current, plus] += 1
             matrix[current, minus] -= 1
         mutual = s * p["k"] * p["l"]
-        matrix[5, 5] -= s * p["l"]
-        matrix[6, 6] -= s * p["l"]
-        matrix[5, 6] -= mutual
-        matrix[6, 5] -= mutual
+        matrix[7, 7] -= s * p["l"]
+        matrix[8, 8] -= s * p["l"]
+        matrix[7, 8] -= mutual
+        matrix[8, 7] -= mutual
+        matrix[9, 9] -= s * p["l_skin"]
+        matrix[10, 10] -= s * p["l_skin"]
 
         # held nodes: their rows become v = drive, and their currents are read from the rest
         for k in range(3):
             held = matrix.copy()
-            rhs = np.zeros(7, complex)
+            rhs = np.zeros(11, complex)
             for node in range(3):
                 held[node] = 0
                 held[node, node] = 1
