@@ -253,10 +253,9 @@ currents must match within 0.5%.
 ext sits at vtap less 400 ohm times 1 mA, 0.70 V. rep sits at vtap less the
 replica's drop, which follows the trial code, and both carry the
 comparator's kicks. From the release of rst_n to the end of the search, rep
-ranged from 0.620 V (ss_hot, 1.98 V) to 0.776 V (ff_hot, 1.62 V) and ext from
-0.683 to 0.713 V in the trim bench at the five corners and both supply ends
-(CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, with the extracted
-clamps, array and gain stage). The sinks pull rep and ext
+ranged from 0.620 V (ss_hot, 1.98 V) to 0.771 V (ff_cold, 1.98 V) and ext from
+0.682 to 0.714 V in the trim bench at the five corners and both supply ends
+(CI's ``signoff run signoff/stoic.toml`` on 2026-12-24, extracted core). The sinks pull rep and ext
 towards vss and must hold their current and their match from 0.6 to 0.8 V.
 
 The currents must be on and settled when rst_n rises, because the first
@@ -317,9 +316,9 @@ when the direction is against the legs' last step. The 16 keep comparator
 noise at a code boundary from toggling the legs. A step changes the
 termination by 1.6% (code 25) to 2.4% (code 4) on a rising edge of cal_clk,
 and the data go on through it: in the step bench at tt the legs stepped from
-01111 to 10000 under PRBS7 at 6 Gb/s with no bit error and a 279 mV eye over
-the 254 bits around the step (``signoff sim signoff/stoic.toml step``,
-2026-12-23). A drift of n LSB takes at least 2n searches to follow.
+01111 to 10000 under PRBS7 at 6 Gb/s with no bit error and a 286 mV eye over
+the 254 bits around the step (CI's ``signoff run signoff/stoic.toml``,
+2026-12-24). A drift of n LSB takes at least 2n searches to follow.
 
 Each search draws the two calibration currents, 2 mA from the tap's source,
 for the 240 ns that cal_on is high. At one request every 10 us this averages
@@ -388,25 +387,24 @@ through power-down in the powerdown bench; stopping it was not simulated.
      - 48 uA average
      - computed, 2 mA for 240 ns in 10 us
    * - Power-down, en low and ibias off
-     - 0.31 uA at tt, 0.23 to 1.50 uA over the corners
+     - 0.33 uA at tt, 0.25 to 1.53 uA over the corners
      - none
      - powerdown bench
 
-The figures are from CI's ``signoff run signoff/stoic.toml`` of 2026-12-23.
+The figures are from CI's ``signoff run signoff/stoic.toml`` of 2026-12-24.
 After en rises with ibias back on, the output common mode is back within 10%
-of its power-down excursion in 10.6 to 11.9 ns (11.1 ns at tt), and the code
+of its power-down excursion in 10.6 to 11.9 ns (11.2 ns at tt), and the code
 is the one held before.
 
 Electrical characteristics
 --------------------------
 
 The figures come from CI's ``signoff run signoff/stoic.toml`` on a clean
-clone (2026-12-23) at the five corners: tt (1.8 V, 27 C), ss_hot and
+clone (2026-12-24) at the five corners: tt (1.8 V, 27 C), ss_hot and
 ss_cold (1.62 V, 125 and -40 C, resistors and capacitors high) and ff_cold
-and ff_hot (1.98 V, -40 and 125 C, low). The clamps, the termination array
-with its replica and the gain stage are extracted layouts (capacitance
-only), and the coil is its lumped model. The comparator, its input networks
-and the gate drivers are schematics. Min and max are over the corners, and
+and ff_hot (1.98 V, -40 and 125 C, low). Every cell is its extracted layout
+(capacitance only), the comparator with its input networks and the kit's
+gate-driver and clock cells included, and the coil is its lumped model. Min and max are over the corners, and
 typical is tt.
 
 .. list-table::
@@ -428,39 +426,52 @@ typical is tt.
        both supply ends, min at ss_cold, 1.98 V, max at ff_cold
    * - Termination after trim, 30 mismatch samples at tt (ohm)
      - 94 to 106
-     - 99.2
+     - 97.5
      -
-     - 101.6
-     - fixed seeds
+     - 103.5
+     - fixed seeds, codes 14 to 17
    * - Termination before trim, code 10000 (ohm)
      - reported
      - 84.8
      - 99.5
      - 117.0
      - ff_cold, ss_hot
+   * - Termination at the pads, 50 MHz (ohm)
+     - reported
+     - 104.8
+     - 107.4
+     - 110.4
+     - real part of Zdd at the found code, the coils' metal 5 in series;
+       ff_cold, ss_hot
+   * - Real part of Zdd at the pads, 5 GHz (ohm)
+     - reported
+     - 105.3
+     - 117.2
+     - 130.8
+     - ss_hot, ff_cold
    * - Sdd11, 50 MHz to 5 GHz (dB)
      - at most -10
-     - -19.2
-     - -16.6
-     - -14.2
-     - worst at ff_cold; -15 dB stretch missed
+     - -23.2
+     - -19.3
+     - -15.1
+     - worst at ff_cold, 1.15 GHz; -15 dB stretch met
    * - Gain, pad to output (dB)
      - at least 2
-     - 3.92
-     - 5.65
-     - 7.35
+     - 4.16
+     - 5.90
+     - 7.70
      - min at ff_hot
    * - Bandwidth, pad to output (GHz)
      - at least 3
      - 3.43
-     - 3.57
      - 3.66
+     - 3.74
      - min at ff_cold
    * - Eye, PRBS7 at 6 Gb/s (mV)
      - at least 150
-     - 225
-     - 290
-     - 369
+     - 234
+     - 300
+     - 385
      - best phase, 200 mVppd settled at the pads, min at ff_hot
    * - Bit errors, PRBS7 at 6 Gb/s
      - 0
@@ -471,20 +482,20 @@ typical is tt.
    * - Supply current, calibration idle (mA)
      - at most 2.5 at tt
      -
-     - 2.121
+     - 2.122
      -
      - from the receiver transient after done
    * - Eye, PRBS7 at 8 Gb/s (mV)
      - stretch, at least 150
-     - 215
-     - 266
-     - 322
+     - 223
+     - 277
+     - 338
      - min at ff_hot
    * - Model bandwidth against transistors (%)
      - -10 to +10
-     - 0.86
-     - 0.91
-     - 1.07
+     - -1.21
+     - -0.46
+     - 0.48
      - model bench, five corners
    * - Termination after tracking (ohm)
      - 94 to 106
@@ -501,14 +512,14 @@ typical is tt.
      - max at ff_cold (code 6 to 7)
    * - Supply current, en low and ibias off (uA)
      - at most 10 at tt
-     - 0.23
-     - 0.31
-     - 1.50
+     - 0.25
+     - 0.33
+     - 1.53
      - powerdown bench, max at ff_hot
    * - Wake, output common mode within 10% (ns)
      - at most 50
      - 10.6
-     - 11.1
+     - 11.2
      - 11.9
      - from en rising with ibias, max at ss_hot
    * - Bit errors across a legs' step, 01111 to 10000
@@ -516,20 +527,25 @@ typical is tt.
      -
      - 0
      -
-     - step bench at tt, eye 279 mV over those bits
+     - step bench at tt, eye 286 mV over those bits
 
 Further figures from the same run: the eye at the centre between crossings
-is 264 mV at tt and 209 mV at ff_hot, the pads' settled amplitude is 198.5
-to 201.6 mVppd (200.0 at tt) with a peak-to-peak swing of 236 mVppd at tt,
-the real part of the differential input at 3 GHz is 89.0 to 96.1 ohm, and the
-worst mode conversion Scd11 is -65.4 dB. The drive is 384 mVppd open circuit
-behind 50 ohm a side (390 mVppd at 8 Gb/s). Every trial of the trim had
-settled to within 0.22 mV at its decision (settle_mv).
+is 272 mV at tt and 216 mV at ff_hot, the pads' settled amplitude is 199.95
+to 199.97 mVppd with a peak-to-peak swing of 240 mVppd at tt, the real part of
+the differential input at 3 GHz is 85.6 to 89.4 ohm, and the worst mode
+conversion Scd11 is -67.2 dB. The drive is about 396 mVppd open circuit at tt
+behind 50 ohm a side, scaled at each corner by 0.974 (ss_hot) to 1.019
+(ff_cold) so that the pads settle at 200 mVppd (402 mVppd at tt at 8 Gb/s).
+Every trial of the trim had settled to within 0.26 mV over its evaluation
+(settle_mv). The termination at tp and tn is the trimmed one above.
 
 The trim acts at DC. An off branch of the termination returns to AC ground
-through its switch's drain junction, so above about 0.5 GHz every branch is
-in circuit, the in-band termination sits near its code-31 value, and this,
-not the clamps, sets the worst Sdd11.
+through its switch's drain junction, so above a few hundred megahertz every
+branch is in circuit and the array falls towards its code-31 value (66 to
+78 ohm over the corners). The pads see this directly near 1 GHz, and the
+coil, built for a 50 ohm far end, turns it into a rise of Re Zdd at 5 GHz,
+so the array's off branches, not the clamps, limit Sdd11 at both ends of the
+band (see the Zdd curve).
 
 The trim logic's flow (stock OpenROAD flow, sky130hd, slow and fast
 libraries with a 5% derate) gives 0.38 ns of setup slack, 0.21 ns of hold
@@ -544,7 +560,7 @@ analysis of the extracted core at the code that the power-up search finds,
 driven by a 100 ohm differential source (two 50 ohm resistors) and loaded
 as in the ac bench. It is a design bench held to no row, run by ``make
 blocks``. The table gives ``signoff sim signoff/stoic.toml noise`` on
-2026-12-23. The input noise is referred to the open-circuit differential
+2026-12-24. The input noise is referred to the open-circuit differential
 source voltage and includes the source resistors' own noise.
 
 .. list-table::
@@ -561,26 +577,27 @@ source voltage and includes the source resistors' own noise.
      - 337
    * - ss_hot
      - 25
-     - 530
+     - 526
      - 427
    * - ss_cold
      - 21
-     - 360
+     - 358
      - 342
    * - ff_cold
      - 7
-     - 333
+     - 335
      - 319
    * - ff_hot
      - 11
-     - 515
-     - 333
+     - 517
+     - 332
 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~
 
 These come from the Verilog-A model with the parameters that the model
-bench fits at each corner (``make records``), not from transistors.
+bench fits at each corner (``make records`` on 2026-12-24), not from
+transistors.
 
 - Every code at every corner: 100 ohm lies inside the trim range, with the
   search landing between code 8 (ff_cold) and code 25 (ss_hot).
@@ -593,7 +610,7 @@ bench fits at each corner (``make records``), not from transistors.
   they run, 99.6 to 100.6 ohm in all four cases.
 - A 1% error of R_ext moves the trimmed termination by -1.8 to +1.8%, within
   94 to 106 ohm at every corner.
-- Sdd11 at tt is at most -13.3 dB at every code (worst at code 0).
+- Sdd11 at tt is at most -14.2 dB at every code (worst at code 0).
 
 ESD
 ---
@@ -620,9 +637,8 @@ Curves
 ``make datasheet-png`` draws the plots below from signoff's run folders,
 and it stops if the Sdd11, gain and bandwidth that it computes from the ac
 runs differ from those that signoff judged. In the captions the extracted
-core means the clamps, the termination array and the gain stage as
-extracted layouts (capacitance only), the coil as its lumped model, and the
-comparator, its input networks and the gate drivers as schematics. The
+core means every cell as its extracted layout (capacitance only), the
+kit's standard cells included, and the coil as its lumped model. The
 plots of the ac, term_code and trim benches also print their run and
 netlist below the axes. ``signoff run`` runs no bench that no row uses, so
 the termination against code comes from ``signoff sim``.
@@ -631,23 +647,25 @@ the termination against code comes from ``signoff sim``.
 
    Sdd11 against frequency, with the -10 dB limit over 50 MHz to 5 GHz. The
    dots are each corner's worst point in the band as signoff judged it. From
-   the ac bench in CI's ``signoff run signoff/stoic.toml`` on 2026-12-23,
+   the ac bench in CI's ``signoff run signoff/stoic.toml`` on 2026-12-24,
    five corners, extracted core.
 
 .. figure:: zdd.png
 
-   Real part of the differential input impedance at the pads against
-   frequency. At 50 MHz it is the trimmed termination plus the coils'
-   series resistance (3.37 ohm in each half, four halves in the path,
-   13.5 ohm in all). Above about 0.5 GHz the off branches return through
-   their switches' junctions. From the ac bench in CI's ``signoff run
-   signoff/stoic.toml`` on 2026-12-23, five corners, extracted core.
+   Real and imaginary parts of the differential input impedance at the
+   pads against frequency, at tt and at the corner of the worst Sdd11. At
+   50 MHz the real part is the trimmed termination plus the coils' metal 5
+   resistance (four halves in the path). Above a few hundred megahertz the
+   array's off branches conduct through their switches' junctions, and the
+   coil turns the array's falling resistance into a rise at the band edge.
+   From the ac bench in CI's ``signoff run signoff/stoic.toml`` on
+   2026-12-24, extracted core.
 
 .. figure:: gain.png
 
    Gain from the pads to the gain stage's output against frequency, with
    each corner's -3 dB point as judged. From the ac bench in CI's
-   ``signoff run signoff/stoic.toml`` on 2026-12-23, five corners, extracted
+   ``signoff run signoff/stoic.toml`` on 2026-12-24, five corners, extracted
    core.
 
 .. figure:: term_code.png
@@ -660,7 +678,7 @@ the termination against code comes from ``signoff sim``.
 .. figure:: trim_tt.png
 
    Power-up trim (the replica's trial code, ext and rep against time). From
-   the trim bench in CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, tt
+   the trim bench in CI's ``signoff run signoff/stoic.toml`` on 2026-12-24, tt
    at 1.8 V with no mismatch, extracted core.
 
 .. figure:: track_tt.png
@@ -669,27 +687,26 @@ the termination against code comes from ``signoff sim``.
    and two track requests. The replica's code (rcode) searches while cal_on
    is high, and the legs' code steps once after the second search agrees with
    the first. From the track bench in CI's ``signoff run signoff/stoic.toml``
-   on 2026-12-23, tt, the array extracted and the comparator and drivers as
-   schematics.
+   on 2026-12-24, tt, the calibration path extracted.
 
 .. figure:: step_tt.png
 
    The legs' step from 01111 to 10000 under PRBS7 at 6 Gb/s: code, the
    differential voltage at tp and tn, and the gain stage's output. From the
-   step bench in CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, tt,
+   step bench in CI's ``signoff run signoff/stoic.toml`` on 2026-12-24, tt,
    extracted core.
 
 .. figure:: eye_tt.png
 
    Eye at the gain stage's output, PRBS7 at 6 Gb/s after the power-up trim,
    at tt. From the receiver bench in CI's ``signoff run signoff/stoic.toml``
-   on 2026-12-23, extracted core. The plot is the bench's own, and
+   on 2026-12-24, extracted core. The plot is the bench's own, and
    ``make datasheet-png`` copies it.
 
 .. figure:: eye_ff_hot.png
 
    As above at ff_hot, the corner with the smallest eye. From the receiver
-   bench in CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, extracted
+   bench in CI's ``signoff run signoff/stoic.toml`` on 2026-12-24, extracted
    core.
 
 Blocks

@@ -695,41 +695,42 @@ comp_offset: offset (mV)           -0.25   -0.25   0        -0.25    -0.25
 comp_offset: decision (ns)         1.62    2.24    2.56     1.19     1.22
 =================================  ======  ======  =======  =======  ======
 
-``make crossings`` runs each block's bench and the trim, ac and receiver
-benches, each bench's three runs in turn and the seven benches side by side, at
-the crossings of benches/crossings.toml: ss_lowpass_cold (ss, low passives,
--40 C, 1.62 V), ff_highpass_hot (ff, high passives, 125 C, 1.98 V) and
-ff_lowpass_hot_low (ff, low passives, 125 C, 1.62 V). The block rows are from
-its run on 2026-12-23 on the redrawn clamps and the resized coil. The term_code,
-trim, ac and receiver rows were rerun by hand the same day after the trials
-were held for two cycles, the replica's switch error was centred and the pad
-drive was set, each bench's three crossings at once. The track and powerdown
-rows are from ``signoff sim benches/crossings.toml track powerdown`` on
-2026-12-23, with the replica on its own bus. Every row is met. The
-low-passive, cold crossing is the closest for Sdd11, bandwidth and the
-replica, which reads 1.83% high there at 1.98 V. Gain is lowest at the fast,
-hot, 1.62 V crossing.
+``make crossings`` runs each block's bench and the trim, ac, receiver, track
+and powerdown benches at the crossings of benches/crossings.toml:
+ss_lowpass_cold (ss, low passives, -40 C, 1.62 V), ff_highpass_hot (ff, high
+passives, 125 C, 1.98 V) and ff_lowpass_hot_low (ff, low passives, 125 C,
+1.62 V). The figures below are from ``signoff sim benches/crossings.toml``
+on 2026-12-24, each bench's three crossings at once, on the redrawn clamps,
+the drawn comparator and the resized coil (the trim bench after its window
+moved to the comparator clock's 10% rise). The receiver's drive at a
+crossing is the one of the corner with the same supply and temperature, so
+the pads' settled amplitude there lies outside the 2% that the corners hold.
+Every row of the specification is met. The low-passive, cold crossing is the
+closest for Sdd11 and bandwidth, and its -14.47 dB lies above the -15 dB of
+the stretch row, which signoff judges at the five corners only. Gain is
+lowest at the fast, hot, 1.62 V crossing.
 
 ================================  ===============  ===============  ==================
 Figure                            ss_lowpass_cold  ff_highpass_hot  ff_lowpass_hot_low
 ================================  ===============  ===============  ==================
-Clamp pair (fF)                   665.2            620.6            634.0
+Clamp pair (fF)                   564.7            520.1            533.5
 Tail (mA), above saturation (mV)  2.004, 117.5     2.028, 220.5     2.019, 203.4
 Stage gain (dB), pole (GHz)       5.69, 6.22       6.50, 4.73       3.83, 6.41
-Offset (mV), decision (ns)        0, 1.86          0, 0.93          0, 1.21
+Offset (mV), decision (ns)        -0.25, 2.56      -0.25, 1.22      -0.25, 1.59
 term_code: code, replica error    6, 0.42%         26, 0.14%        11, 0.18%
 Trimmed at 1.62 V (ohm), code     101.52, 6        101.30, 26       100.27, 11
 Trimmed at 1.98 V (ohm), code     100.05, 7        101.32, 26       100.29, 11
-Sdd11 (dB)                        -14.75           -18.08           -15.72
-Gain (dB), bandwidth (GHz)        5.16, 3.40       5.98, 3.70       3.30, 3.70
-Real part at 3 GHz (ohm)          95.8             90.8             95.8
-Mode conversion Scd11 (dB)        -66.6            -64.7            -66.6
-Eye at 6 Gb/s, centre (mV)        230.9, 215.8     344.2, 311.2     210.4, 195.3
-Bit errors, supply current (mA)   0, 2.108         0, 2.130         0, 2.120
-Pad settled, swing (mVppd)        196.4, 247.4     203.4, 225.2     197.7, 241.8
-Track: codes, final (ohm)         5, 6, 101.51     25, 26, 101.33   10, 11, 100.27
+Trials' settling, worst (mV)      0.09             0.29             0.09
+Sdd11 (dB)                        -14.47           -24.12           -17.78
+Gain (dB), bandwidth (GHz)        5.52, 3.39       6.07, 3.86       3.54, 3.78
+Re Zdd at 50 MHz, 5 GHz (ohm)     104.1, 129.8     111.9, 108.0     106.4, 122.9
+Mode conversion Scd11 (dB)        -67.9            -66.4            -68.2
+Eye at 6 Gb/s, centre (mV)        235.1, 217.1     361.8, 327.2     211.8, 195.9
+Bit errors, supply current (mA)   0, 2.131         0, 2.129         0, 2.133
+Pad settled, swing (mVppd)        193.2, 254.8     208.5, 229.6     192.6, 240.2
+Track: codes, final (ohm)         5, 6, 101.51     25, 26, 101.32   10, 11, 100.27
 Track: largest step (%)           2.22             1.60             2.09
-Power-down (uA), wake (ns)        0.27, 10.95      1.59, 11.63      1.06, 11.62
+Power-down (uA), wake (ns)        0.29, 10.91      1.61, 11.63      1.08, 11.63
 ================================  ===============  ===============  ==================
 
 ``make mismatch-worst`` runs 30 fixed-seed mismatch samples of the trim bench
@@ -889,39 +890,44 @@ transistors - 1). A missing file, a failed fit or an ngspice error stops it.
 Results
 ~~~~~~~
 
-The table comes from the model bench in CI's ``signoff run signoff/stoic.toml``
-on 2026-12-23, after the clamps were redrawn and the coil resized, against
-transistors whose clamps, array and gain stage are extracted layouts, with the
-coil's lumped model and a schematic comparator.
+The table comes from the model bench in ``make model-params`` on 2026-12-24,
+after the coil was given its split resistance, against transistors whose every
+cell but the coil is an extracted layout. The model bench in CI's run gives the
+same figures.
 
 ================================  ======  ======  =======  =======  ======
 Parameter or figure               tt      ss_hot  ss_cold  ff_cold  ff_hot
 ================================  ======  ======  =======  =======  ======
 G0 (mS)                           14.05   11.92   12.87    16.57    15.36
-g_0, bit 0, binary above it (mS)  0.3980  0.3413  0.3661   0.4652   0.4328
-s (%)                             5.18    5.47    9.54     5.80     3.82
+g_0, bit 0, binary above it (mS)  0.3986  0.3413  0.3681   0.4658   0.4329
+s (%)                             5.19    5.48    9.55     5.79     3.82
 tau (ns)                          0.421   0.529   0.482    0.336    0.364
 c_end (fF)                        201.6   205.9   206.7    197.3    196.9
 leg, worst .ac error (%)          2.2     2.4     2.5      2.0      2.1
-c_bridge (fF)                     114.8   129.7   129.7    101.1    101.1
+r, coil DC (ohm)                  1.720   2.713   1.548    1.034    1.812
+c_bridge (fF)                     97.9    110.6   110.6    86.2     86.2
 gain (V/V)                        2.036   2.115   2.475    2.475    1.670
 pole (GHz)                        5.36    4.39    4.56     6.20     6.33
 r_out (ohm)                       181.3   218.5   200.6    153.8    164.2
 c_in (fF)                         98.7    95.5    101.9    106.5    94.9
-bandwidth, model (GHz)            3.614   3.588   3.492    3.472    3.700
-bandwidth, transistors (GHz)      3.582   3.557   3.462    3.441    3.661
-bw_err_pct (limit -10 to +10)     0.91    0.86    0.87     0.91     1.07
-Sdd11, model (dB)                 -16.8   -19.6   -17.8    -14.3    -15.4
-Sdd11, transistors (dB)           -16.6   -19.2   -17.5    -14.3    -15.4
+bandwidth, model (GHz)            3.703   3.729   3.587    3.456    3.776
+bandwidth, transistors (GHz)      3.670   3.693   3.560    3.432    3.741
+bw_err_pct (limit -10 to +10)     0.89    0.96    0.76     0.69     0.94
+Sdd11, model (dB)                 -19.9   -23.4   -21.8    -15.1    -17.5
+Sdd11, transistors (dB)           -19.4   -23.2   -20.9    -15.2    -17.3
 ================================  ======  ======  =======  =======  ======
 
 The model bench runs at the code nearest 100 ohm from its own sweep of a leg,
 one above the search's at tt and ff_cold (16 and 8 against 15 and 7), because
 the search follows the replica's switch error. The fitted c_clamp and i_tail
 equal the esd_cap and cml figures, at every corner to the rounding shown. The
-coil's fit returns its schematic values at every corner (l = 859 pH, k = 0.333,
-r = 3.37 ohm, c_a = c_b = 64 fF, c_ct = 167 fF with the wire load), and only
-the MIM part of c_bridge follows the corner. The gain from pad to output agrees
+coil's fit returns its schematic values at every corner (l = 734.1 pH,
+k = 0.3333, r_skin = 1.551 ohm, l_skin = 98.7 pH, c_a = c_b = 57.2 fF,
+c_ct = 154.3 fF with the wire load) with no residual, while r follows the
+metal 5 corner and temperature and c_bridge the MIM corner. With the coil's
+flat resistance in the model and the split one in the schematic, the fit's
+worst error was 12.6% and the model's Sdd11 2.5 dB worse than the transistors'
+at tt, so the model has the split too. The gain from pad to output agrees
 within 0.001 dB. c_in is the best single value over the band, and the Miller
 part makes the input's own capacitance vary by 5 to 9% across it. The planted
 bridge-MIM fault moves the model's bandwidth with the transistors', so it has
@@ -938,9 +944,9 @@ cards into build/records, failing after the table when a result misses its
 limit. The trim is modelled as the code nearest the target, which the replica's
 half-LSB offset makes the search find, without the replica's own errors,
 mismatch or the comparator's offset. The figures below are from ``make
-model-params`` and ``make records`` on 2026-12-23 with the redrawn clamps, the
-resized coil and the replica on its own gate bus (model_bw 0.86 to 1.07% in
-that model bench run).
+model-params`` and ``make records`` on 2026-12-24, with the redrawn clamps,
+the resized coil with its split resistance and the drawn comparator (model_bw
+0.69 to 0.96% in that model bench run).
 
 A code trimmed at one end of the temperature range and held at the other leaves
 the 94 to 106 ohm limit in three of the four cases, because res_high_po rises
@@ -954,15 +960,15 @@ The record fails only when a tracked case leaves the limit.
 Trimmed at  Run at   Held: code, ohm             Tracked: code, ohm
 ==========  =======  ==========================  ==========================
 ss_cold     ss_hot   21, 106.85 (outside)        25, 99.94
-ss_hot      ss_cold  25, 94.28                   21, 100.61
-ff_cold     ff_hot   8, 107.00 (outside)         11, 100.28
-ff_hot      ff_cold  11, 93.46 (outside)         8, 99.59
+ss_hot      ss_cold  25, 94.27                   21, 100.62
+ff_cold     ff_hot   8, 107.00 (outside)         11, 100.29
+ff_hot      ff_cold  11, 93.45 (outside)         8, 99.59
 ==========  =======  ==========================  ==========================
 
 Every code at every corner brackets 100 ohm (code 0 at 120.7 to 167.7 ohm,
-code 31 at 66.3 to 91.1 ohm), a 1% error of R_ext moves the termination by
+code 31 at 66.2 to 91.1 ohm), a 1% error of R_ext moves the termination by
 -1.8 to +1.8%, within the limit at every corner, and Sdd11 at tt is at most
--13.3 dB at every code (worst at code 0).
+-14.2 dB at every code (worst at code 0).
 
 Design failures
 ---------------

@@ -18,8 +18,8 @@ en low powers the gain stage down while the trim is kept.
         +------- CB -------+                             |
                  |                  tn --[ leg n, 8 slices ]--+   (padn alike)
           ESD clamps, CML input
- vtap --[ replica slice ]-- rep --> 1 mA   clamps, 1 pF MIM, 200 ohm --+
- vtap --[ R_ext 400 ohm ]-- ext --> 1 mA   clamps, pin,      200 ohm --+-- StrongARM + SR latch
+ vtap --[ replica slice ]-- rep --> 1 mA   clamps --+-- stoic_comp: 1 pF MIM on rep,
+ vtap --[ R_ext 400 ohm ]-- ext --> 1 mA   clamps --+   200 ohm and 2 pF a side, StrongARM, SR latch
                                      stoic_sar -- rcode[4:0] -- drivers -- replica
                                                   code[4:0] -- drivers -- legs   (en, track in; done, cal_on out)
  CML outp/outn --> copy of the CML stage on its own supply (vload)
@@ -27,51 +27,75 @@ en low powers the gain stage down while the trim is kept.
 
 ## Results
 
-CI's `signoff run signoff/stoic.toml` on a clean clone on 2026-12-23 meets
-every row of the specification at the five corners, with the clamps, the
-termination array and the gain stage simulated from their extracted layouts
-(capacitance only), the coil as its lumped model and the comparator, its
-input networks and the gate drivers as schematics. signoff's own table marks
-these rows "met on the schematic", because not every cell is drawn. The
-figures, corner by corner, are in the datasheet under Electrical
-characteristics. Of the stretch rows, the eye at 8 Gb/s is met and the
--15 dB Sdd11 row is missed at ff_cold.
+CI's `signoff run signoff/stoic.toml` on a clean clone on 2026-12-24 meets every
+row of the specification at the five corners. Every cell is simulated from
+its extracted layout (capacitance only): the clamps, the termination array,
+the comparator with its input networks, the gain stage and the kit's gate
+driver and clock cells. The coil is its lumped model, as the specification
+keeps it, so signoff's table marks the rows "met on the schematic" and names
+stoic_tcoil alone. The logic's rows come from Icarus and the stock OpenROAD
+flow.
 
-The modes have rows of the project's own in the same configuration, and the
-same run meets each of them. The figures are from the calibration path alone
-(track), the whole input (powerdown, step), and the logic.
+| Row | Limit | Worst, corner | View | Bench in CI |
+|---|---|---|---|---|
+| Bit errors, PRBS7 at 6 Gb/s after the power-up trim | 0 | 0 at every corner | extracted, coil model | receiver |
+| Termination after trim, both supply ends | 94 to 106 ohm | 98.75 ohm (ss_cold, 1.98 V), 101.82 ohm (ff_cold, 1.98 V) | extracted, coil model | trim |
+| Termination after trim, 30 mismatch samples at tt | 94 to 106 ohm | 97.47 and 103.51 ohm | extracted, coil model | trim |
+| Termination before trim, code 10000 | reported | 84.76 to 116.96 ohm | extracted, coil model | trim |
+| Sdd11, 50 MHz to 5 GHz | at most -10 dB | -15.11 dB (ff_cold) | extracted, coil model | ac |
+| Gain, pad to output | at least 2 dB | 4.16 dB (ff_hot) | extracted, coil model | ac |
+| Bandwidth, pad to output | at least 3 GHz | 3.43 GHz (ff_cold) | extracted, coil model | ac |
+| Eye, PRBS7 at 6 Gb/s, 200 mVppd at the pads | at least 150 mV | 234 mV (ff_hot) | extracted, coil model | receiver |
+| Supply current, calibration idle | at most 2.5 mA at tt | 2.12 mA | extracted, coil model | receiver |
+| Model bandwidth against the transistors | -10 to 10% | -1.21% (ff_cold) | extracted, coil model | model |
+| Sdd11, stretch | at most -15 dB | -15.11 dB (ff_cold) | extracted, coil model | ac |
+| Eye at 8 Gb/s, stretch | at least 150 mV | 223 mV (ff_hot) | extracted, coil model | receiver_8g |
+| Logic bench, failures | 0 | 0 | RTL in Icarus | logic |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus | logic |
+| Routed logic's setup and hold slack | at least 0 ns | 0.378 and 0.207 ns | routed logic | flow |
+| Routing violations | 0 | 0 | routed logic | flow |
 
-| Row | Limit | Worst | Corners |
+The corner-by-corner figures are in the datasheet under Electrical
+characteristics. The modes have rows of the project's own in the same
+configuration, and the same run meets each of them. The figures are from
+the calibration path alone (track), the whole input (powerdown, step), and
+the logic.
+
+| Row | Limit | Worst, corner | Corners |
 |---|---|---|---|
 | Termination after tracking, from a trim 2.5% off | 94 to 106 ohm | 101.82 ohm (ff_cold) | five |
 | Largest step of the termination while tracking | at most 2.5% | 2.24% (ff_cold) | five |
-| Supply current, en low and ibias off | at most 10 uA at tt | 0.31 uA at tt, 1.50 uA at ff_hot | tt, reported at five |
+| Trials' settling over an evaluation | at most 1 mV | 0.26 mV (ss_hot, 1.62 V) | five, both supply ends |
+| Supply current, en low and ibias off | at most 10 uA at tt | 0.33 uA at tt, 1.53 uA at ff_hot | tt, reported at five |
 | Output common mode back after en rises | within 50 ns | 11.9 ns (ss_hot) | five |
 | Code kept through power-down | equal | equal | five |
-| Bit errors across the legs' step 01111 to 10000 | 0 | 0, eye 279 mV | tt |
-| Logic bench, tracking and mode changes included | 0 failures | 0 | logic |
+| Pads' settled amplitude | 196 to 204 mVppd | 199.95 to 199.97 mVppd | five |
+| Bit errors across the legs' step 01111 to 10000 | 0 | 0, eye 286 mV | tt |
 | Routed logic's output arrival | at most 3 ns | 2.62 ns | slow, fast |
 
 The drawn blocks each pass their own configuration (DRC, LVS and one row,
-extracted): the clamp pair at most 690 fF (644 fF at tt, 672 fF at ss_hot),
-the replica's error against a leg slice -0.8 to 1.2% (0.17% at tt), and the
+extracted): the clamp pair at most 583 fF (543 fF at tt, 572 fF at
+ss_hot), the comparator's offset with kickback within 6 mV (-0.25 mV at each
+of its corners, 4.6 mV at 3 sigma over 30 mismatch samples at tt), the
+replica's error against a leg slice -0.8 to 1.2% (0.17% at tt), and the
 stage's gain at least 3 dB (4.45 dB at ff_hot).
 
-From the model (`make records`), a termination trimmed at one temperature
-end and held at the other leaves 94 to 106 ohm in three of four cases (93.5
-to 107.0 ohm), and with tracking all four end within 99.6 to 100.6 ohm.
+From the model (`make records`, 2026-12-24), a termination trimmed at one
+temperature end and held at the other leaves 94 to 106 ohm in three of four
+cases (93.5 to 107.0 ohm), and with tracking all four end within 99.6 to
+100.6 ohm.
 
 ![Eye at the gain-stage output, tt, PRBS7 at 6 Gb/s](doc/eye_tt.png)
 
 The eye above is the receiver bench at tt from the same run, as stoic.eye
 draws it (`make receiver` writes it to build/eye_tt.png).
 
-| Clamp pair | Termination array | Gain stage |
-|---|---|---|
-| ![stoic_esd](doc/layout_stoic_esd.png) | ![stoic_term](doc/layout_stoic_term.png) | ![stoic_cml](doc/layout_stoic_cml.png) |
+| Clamp pair | Termination array | Comparator | Gain stage |
+|---|---|---|---|
+| ![stoic_esd](doc/layout_stoic_esd.png) | ![stoic_term](doc/layout_stoic_term.png) | ![stoic_comp](doc/layout_stoic_comp.png) | ![stoic_cml](doc/layout_stoic_cml.png) |
 
 The layouts above are drawn by `make layouts` and pictured by
-`make layout-png` (2026-12-23).
+`make layout-png` (2026-12-24).
 
 The Verilog-A model of the termination, the coil network and the gain stage
 takes its parameters from block runs at each corner and is compared with the
@@ -108,10 +132,12 @@ worst setup and hold slack over the slow and fast corners and the router's
 violation count.
 
 `make blocks` runs the design benches of the clamps, gain stage,
-termination, comparator and gate drivers, and the noise bench of the whole input. `make crossings` runs each block's bench and
+termination, comparator and gate drivers, and the noise and input-impedance
+(zdd) benches of the whole input. `make crossings` runs each block's bench and
 the trim, ac, receiver, track and powerdown benches at the three crossings of process,
 passives and supply (benches/crossings.toml), and `make mismatch-worst` runs
-30 mismatch samples of the trim bench at ss_cold and 1.98 V. Their results
+30 mismatch samples of the trim bench at ss_cold and 1.98 V and of the
+comparator at tt. Their results
 are in the design notes. `make layout-png` redraws the layout pictures in
 doc/.
 
@@ -121,9 +147,9 @@ corner to its run folder, and `make records` reads them and records the
 termination at every code and corner, the drift of a trimmed termination
 over temperature, the trim against a 1% error of R_ext and Sdd11 against
 code at tt in build/records. A record that misses its limit makes the target
-fail after its table is written. The records were last made before the
-clamps were redrawn, and their results are in the design review under
-Design history.
+fail after its table is written. The records were last made on 2026-12-24
+on the core as it stands, and their results are in the design notes under
+Records from the model.
 
 `make datasheet-png` draws the datasheet's plots in doc/ from the ac,
 term_code, trim and receiver runs that signoff leaves in build/signoff/, by
@@ -152,7 +178,7 @@ SIGNOFF PASS on all four configurations.
 |---|---|
 | xschem/ | leaf cells as xschem schematics and symbols, and the xschemrc |
 | spice/ | stoic_rx, the whole input, as hand-written SPICE |
-| layout/ | Magic scripts of the clamp pair, the termination array and the gain stage, and the picture script |
+| layout/ | Magic scripts of the clamp pair, the termination array, the comparator and the gain stage, and the picture script |
 | rtl/ | stoic_sar, the trim search, and its co-simulation wrapper |
 | flow/ | the trim search's flow script, its ORFS configuration and SDC |
 | model/ | the Verilog-A model of the termination legs, the coil network and the gain stage |
