@@ -9,11 +9,13 @@ replica slice of the array matches an external resistor, and the legs take
 that code. Later searches on request track temperature, and en powers the
 gain stage down.
 
-Unless a run is named, figures are from ``signoff sim signoff/stoic.toml
-BENCH`` on 2026-12-23 with the clamps, the termination array and the gain stage
-simulated from their extracted layouts (capacitance only), and the coil, the
-comparator, its input networks and the gate drivers from their schematics.
-``make blocks`` runs the block benches at the five corners.
+Every cell but the coil is simulated from its extracted layout (capacitance
+only): the clamps, the termination array, the comparator with its input
+networks, the gain stage and the kit's standard cells. The coil is a lumped
+model. Each figure names its run and date. Runs dated 2026-12-23 had the
+comparator, its input networks and the kit's cells as schematics and the
+earlier clamps and coil, and are named as such where they remain. ``make
+blocks`` runs the block benches at the five corners.
 
 Whole input
 -----------

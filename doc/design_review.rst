@@ -468,10 +468,11 @@ Design review
      - the notes' coil values against L = 3 R^2 C_L / 8, k = 1/3 and
        C_B = C_L / 8; sdd11 rows.
 
-Figures are from CI's ``signoff run signoff/stoic.toml`` on 2026-12-23, with
-the clamps, the termination array and the gain stage extracted and the
-coil, the comparator and the drivers schematic, unless another run is
-named. R1 to R8 were found in the plan before design, S1 in a second reading
+Figures of R1 to H5 are from CI's ``signoff run signoff/stoic.toml`` on
+2026-12-23, with the clamps, the termination array and the gain stage
+extracted and the coil, the comparator and the drivers schematic, and those
+of J1 to K5 from CI's run on 2026-12-24, with every cell but the coil
+extracted, unless another run is named. R1 to R8 were found in the plan before design, S1 in a second reading
 of it, F1 to F10 in the first cut (read as netlists, benches and waveforms,
 and re-measured at tt with independent decks), P1 to P5 in the plan as
 changed after the first cut, G1 to G11 in the drawn core, H1 to H5 in

@@ -14,7 +14,7 @@ LEG = {"code": 13, "g_fixed": 14.2e-3, "c_end": 180e-15}
 for _bit, _g in enumerate([0.41e-3, 0.79e-3, 1.63e-3, 3.1e-3, 6.4e-3]):
     LEG.update({f"g{_bit}": _g, f"s{_bit}": 0.04 + 0.01 * _bit, f"cj{_bit}": 0.45e-9 * _g})
 
-COIL = {"l": 644e-12, "k": 0.333, "r": 2.53, "c_bridge": 86e-15,
+COIL = {"l": 644e-12, "k": 0.333, "r": 1.5, "r_skin": 1.4, "l_skin": 89e-12, "c_bridge": 86e-15,
         "c_a": 52e-15, "c_ct": 145e-15, "c_b": 61e-15, "c_clamp": 438e-15}
 
 
@@ -90,9 +90,13 @@ def test_coil_matches_native_inductors(tmp_path):
 vs s 0 dc 1.1 ac 1 pulse(1.0 1.2 0.1n 30p 30p 1n 2n)
 rs s a 50
 l1 a a1 {COIL["l"]}
-r1 a1 ct {COIL["r"]}
+r1 a1 a3 {COIL["r"]}
+rskin1 a3 ct {COIL["r_skin"]}
+lskin1 a3 ct {COIL["l_skin"]}
 l2 ct b1 {COIL["l"]}
-r2 b1 b {COIL["r"]}
+r2 b1 b3 {COIL["r"]}
+rskin2 b3 b {COIL["r_skin"]}
+lskin2 b3 b {COIL["l_skin"]}
 k1 l1 l2 {COIL["k"]}
 cb a b {COIL["c_bridge"]}
 ca a 0 {COIL["c_a"]}
