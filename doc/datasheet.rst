@@ -493,9 +493,9 @@ typical is tt.
      - min at ff_hot
    * - Model bandwidth against transistors (%)
      - -10 to +10
-     - -1.21
-     - -0.46
-     - 0.48
+     - 0.69
+     - 0.89
+     - 0.96
      - model bench, five corners
    * - Termination after tracking (ohm)
      - 94 to 106

@@ -51,7 +51,8 @@ missing edge or value stops the run with exit status 1 (shown once on a copy
 of the tt run cut off at 220 ns, which ended "no comparator clock edges for
 decision 5"). The clock's kicks move ext and rep alike, so the difference is
 what the decision sees. The trim_settle row holds it under 1 mV (0.15 LSB) at
-every corner and both supply ends. Figures are in the Results section.
+every corner and both supply ends. In CI's ``signoff run`` of 2026-12-24 it
+read 0.08 to 0.26 mV (most at ss_hot and 1.62 V).
 
 The fifth decision, on the tenth rising edge after release, ends the search.
 On that edge the legs take rcode, done rises and cal_on falls, so the legs
@@ -98,7 +99,7 @@ and the replica's codes, the number of leg steps (changes of more than 0.5%
 between two samples, 15 ns after each rising edge of cal_clk) and the largest
 such change (step_pct). At tt the search ended at code 14 (103.39 ohm), and
 one step of 1.92% took the legs to code 15 (101.41 ohm), the code of the trim
-bench. In CI's ``signoff run`` of 2026-12-23 every corner took one step, of
+bench. In CI's ``signoff run`` of 2026-12-24 every corner took one step, of
 1.65 to 2.24%, and ended within 100.29 to 101.82 ohm. At ss_hot the power-up
 search ended two LSB low (code 23, against the replica's 25 at 400 ohm), so
 after the bench's two requests the legs stood at 24 (101.58 ohm), one LSB
@@ -124,10 +125,10 @@ and ibias off 5 ns after the edge at 280 ns, then both back 5 ns after the edge
 at 400 ns. It prints the supply current from vdd, averaged from 330 to 400 ns
 (idd_pd_ua), the time from en rising until the output common mode stays within
 10% of its power-down excursion from its final value (wake_ns), and whether
-the code after equals the code before. At tt the input drew 0.31 uA asleep
-against 2.116 mA idle, and the common mode, 1.80 V asleep, was back within 10%
-of its excursion from 1.597 V 11.1 ns after en rose. In CI's ``signoff run`` of
-2026-12-23 the five corners gave 0.23 to 1.50 uA asleep (most at ff_hot) and
+the code after equals the code before. In CI's ``signoff run`` of 2026-12-24
+the input drew 0.33 uA asleep at tt against 2.116 mA idle, and the common mode,
+1.80 V asleep, was back within 10% of its excursion from 1.596 V 11.2 ns after
+en rose. The five corners gave 0.25 to 1.53 uA asleep (most at ff_hot) and
 10.6 to 11.9 ns to wake (longest at ss_hot), with the code kept at every
 corner.
 
@@ -290,6 +291,16 @@ capacitance at the centre tap than designed, or a smaller bridge, lowers it.
 The lever for Sdd11 is therefore the array's off branches above a few hundred
 megahertz, and the coil can only trade the 1.15 GHz dip against the 5 GHz rise.
 
+.. figure:: zdd.png
+
+   Zdd at the pads at tt and at ff_cold, the corner of the worst Sdd11, with
+   the resized coil. From the ac bench in CI's ``signoff run
+   signoff/stoic.toml`` on 2026-12-24, extracted core and coil model.
+
+On the resized coil the zdd bench gave Re Zdd at 5 GHz of 105.3 (ss_hot) to
+130.8 ohm (ff_cold), against 124 to 148 ohm before, and the worst Sdd11 moved
+from 5 GHz to the dip near 1.15 GHz at ff_cold (-15.11 dB, 70.2 ohm at 1 GHz).
+
 Clamps
 ------
 
@@ -417,7 +428,7 @@ error). The trimmed termination is centred on 100 ohm when the switch error is
 centred on zero.
 
 =========================  ====  ==============  =================  ================
-Trim bench, CI 2026-12-23  Code  Trimmed (ohm)   Replica error (%)  Switch error (%)
+Trim bench, CI 2026-12-24  Code  Trimmed (ohm)   Replica error (%)  Switch error (%)
 =========================  ====  ==============  =================  ================
 tt, 1.62 and 1.98 V        15    101.37, 101.46  0.16, 0.17         -0.82
 ss_hot, 1.62 and 1.98 V    25    99.94, 100.02   0.13, 0.13         -0.69
@@ -748,10 +759,10 @@ Run time
 The receiver benches give the transient a maximum step of 50 ps, with the data
 drive's PWL corners as breakpoints, so the step closes in around each data
 edge. They are allowed 20 minutes a run and print the analysis time and
-accepted time points at the end of their logs. In CI's run on 2026-12-23 on 8
-cores (``nproc``) each extracted receiver run took 208 to 258 s of ngspice
-beside the other benches, with 8,700 to 9,250 accepted time points, and the
-step bench's run 221 s. A run peaks at about 0.9 GB, which ngspice counts as
+accepted time points at the end of their logs. In CI's run on 2026-12-24 on 8
+cores (``nproc``) each extracted receiver run took 238 to 296 s of ngspice
+beside the other benches, with 9,171 to 9,329 accepted time points, and the
+step bench's run 239 s. A run peaks at about 0.9 GB, which ngspice counts as
 library pages. Two flow bench runs in ``signoff
 sim``, limited to two threads beside other jobs, took 130 s and 136 s of wall
 time, and one within CI on 2026-12-23 took 69 s. The model bench takes about 40

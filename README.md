@@ -47,7 +47,7 @@ flow.
 | Bandwidth, pad to output | at least 3 GHz | 3.43 GHz (ff_cold) | extracted, coil model | ac |
 | Eye, PRBS7 at 6 Gb/s, 200 mVppd at the pads | at least 150 mV | 234 mV (ff_hot) | extracted, coil model | receiver |
 | Supply current, calibration idle | at most 2.5 mA at tt | 2.12 mA | extracted, coil model | receiver |
-| Model bandwidth against the transistors | -10 to 10% | -1.21% (ff_cold) | extracted, coil model | model |
+| Model bandwidth against the transistors | -10 to 10% | 0.96% (ss_hot) | extracted, coil model | model |
 | Sdd11, stretch | at most -15 dB | -15.11 dB (ff_cold) | extracted, coil model | ac |
 | Eye at 8 Gb/s, stretch | at least 150 mV | 223 mV (ff_hot) | extracted, coil model | receiver_8g |
 | Logic bench, failures | 0 | 0 | RTL in Icarus | logic |
@@ -168,9 +168,14 @@ symbol, so a symbol's pins must keep the names, order and directions of its
 schematic's pins, which the Python tests check.
 
 CI runs `.ci/run`, which installs its packages and runs `make test`, and its
-last run, on a clean clone on 2026-12-23, took 1785 s of wall time on a
-machine with 8 cores (`nproc`), with 158 Python and logic tests passed and
-SIGNOFF PASS on all four configurations.
+last run, on a clean clone on 2026-12-24, took 2058 s of wall time on an
+otherwise idle machine with 8 cores (`nproc`), with 158 Python and logic
+tests passed and SIGNOFF PASS on all five configurations. That is about 4
+minutes over the aim of 30, because the drawn comparator and the kit's
+extracted cells lengthen every receiver run (238 to 296 s of ngspice, against
+208 to 258 s before) and the comparator's own configuration adds about 3
+minutes. Python packages are pinned in requirements.txt at the versions that
+run used.
 
 ## Layout of the repository
 
