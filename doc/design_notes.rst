@@ -658,13 +658,13 @@ The kit models mismatch as a threshold shift only (``delvto`` in the ``_mm``
 sections, with A_VT of 5.456 mV um for nfet_01v8_lvt, 3.356 mV um for nfet_01v8
 and 5.856 mV um for pfet_01v8). Pelgrom's rule gives 1.41 mV for the pair and
 0.30 mV for the nfet latch, 1.44 mV of offset sigma in all. Thirty fixed-seed
-mismatch samples of the drawn comparator at tt (the comparator's configuration
-on 2026-12-24, extracted; ``make mismatch-worst`` repeats them outside CI) give offsets from -2.5 to
-+3.5 mV, 4.60 mV at 3 sigma against a budget of 6 mV, and decision times from
-1.59 to 1.65 ns. Without mismatch the offset reads -0.25 mV at tt, ss_hot and
-ff_cold, and the decision takes 1.62, 2.24 and 1.19 ns, against 1.14 ns at tt
-for the schematic with estimated wire loads, because the output and drain
-nodes carry about 12 fF of drawn wiring instead of 1 to 2 fF.
+mismatch samples of the drawn comparator at tt (``make mismatch-worst`` on
+2026-12-24, extracted) give offsets from -2.5 to +3.5 mV with a sigma of 1.48
+mV, 4.60 mV for the mean plus 3 sigma against a budget of 6 mV, and decision
+times from 1.59 to 1.65 ns. Without mismatch the offset reads -0.25 mV at tt,
+ss_hot and ff_cold, and the decision takes 1.62, 2.24 and 1.19 ns, against 1.14
+ns at tt for the schematic with estimated wire loads, because the output and
+drain nodes carry about 12 fF of drawn wiring instead of 1 to 2 fF.
 
 The comp_offset bench loads ext and rep with a clamp pair each and ext with a
 1 pF pin estimate, clocks the comparator through sky130_fd_sc_hd__nor2b_1 and ramps the tap
@@ -747,11 +747,17 @@ Power-down (uA), wake (ns)        0.29, 10.91      1.61, 11.63      1.08, 11.63
 ================================  ===============  ===============  ==================
 
 ``make mismatch-worst`` runs 30 fixed-seed mismatch samples of the trim bench
-at ss_cold and 1.98 V, where the replica's switches have least overdrive. Its
-run on 2026-12-23 gave a trimmed termination of 98.52 to 100.33 ohm (mean
-98.96, sigma 0.59 ohm) at codes 22 and 23, a replica error of 0.99 to 3.08%
-and settle_mv of 0.17 to 0.20 mV. In CI's run, 30 samples at tt span 99.32 to
-101.65 ohm.
+at ss_cold and 1.98 V, where the replica's switches have least overdrive, and
+30 of the comparator at tt. Its run on 2026-12-24 gave a trimmed termination
+of 97.07 to 100.54 ohm (mean 98.97, sigma 0.83 ohm) at codes 22 to 24, a
+replica error of 0.66 to 3.28% and settle_mv of 0.20 to 0.26 mV. In CI's run
+of the same day, 30 samples at tt span 97.47 to 103.51 ohm at codes 14 to 17,
+against 99.32 to 101.65 ohm on 2026-12-23. The draws differ since every cell
+but the coil was extracted, because each device takes its own draw in netlist
+order. The two extreme samples are the replica against its leg slices
+(replica errors of -1.46% at code 14 and +1.62% at code 17), more than the
+budget's 1.0% at 3 sigma in 2 of 30 samples, and each still lies within
+94 to 106 ohm.
 
 Run time
 ~~~~~~~~

@@ -74,11 +74,11 @@ the logic.
 | Routed logic's output arrival | at most 3 ns | 2.62 ns | slow, fast |
 
 The drawn blocks each pass their own configuration (DRC, LVS and one row,
-extracted): the clamp pair at most 583 fF (543 fF at tt, 572 fF at
-ss_hot), the comparator's offset with kickback within 6 mV (-0.25 mV at each
-of its corners, 4.6 mV at 3 sigma over 30 mismatch samples at tt), the
-replica's error against a leg slice -0.8 to 1.2% (0.17% at tt), and the
-stage's gain at least 3 dB (4.45 dB at ff_hot).
+extracted): the clamp pair at most 583 fF (543 fF at tt, 572 fF at ss_hot),
+the comparator's offset with kickback within 6 mV (-0.25 mV at each of its
+corners, 4.6 mV for the mean plus 3 sigma over 30 mismatch samples at tt,
+outside CI), the replica's error against a leg slice -0.8 to 1.2% (0.17% at
+tt), and the stage's gain at least 3 dB (4.45 dB at ff_hot).
 
 From the model (`make records`, 2026-12-24), a termination trimmed at one
 temperature end and held at the other leaves 94 to 106 ohm in three of four
