@@ -304,7 +304,7 @@ termination holds its trim over temperature.
 track is asynchronous and must stay high or low for at least two cal_clk
 cycles (40 ns). cal_on rises on the third rising edge after track rises,
 the first trial follows one cycle later, and cal_on falls on the edge of
-the search's last decision, 12 edges (240 ns at 50 MHz) after it rose. The
+the search's last decision, 11 edges (220 ns at 50 MHz) after it rose. The
 system switches the two calibration currents on while cal_on is high; they
 settle within the cycle before the first trial. A request that arrives
 during a search or in power-down is held and served once the search ends
@@ -321,8 +321,8 @@ the 254 bits around the step (CI's ``signoff run signoff/stoic.toml``,
 2026-12-24). A drift of n LSB takes at least 2n searches to follow.
 
 Each search draws the two calibration currents, 2 mA from the tap's source,
-for the 240 ns that cal_on is high. At one request every 10 us this averages
-48 uA; the request rate is the system's choice, and thermal drift is slow.
+for the 220 ns that cal_on is high. At one request every 10 us this averages
+44 uA; the request rate is the system's choice, and thermal drift is slow.
 
 .. list-table:: Mode timing, cal_clk at 50 MHz
    :header-rows: 1
@@ -341,8 +341,8 @@ for the 240 ns that cal_on is high. At one request every 10 us this averages
      - 1
      - 20 ns
    * - cal_on high for one tracking search
-     - 12
-     - 240 ns
+     - 11
+     - 220 ns
    * - request to legs' step, same direction as the last
      - two searches
      - about 0.6 us, requests 300 ns apart
@@ -384,8 +384,8 @@ through power-down in the powerdown bench; stopping it was not simulated.
      - track bench (currents switched by cal_on)
    * - Tracking, one request every 10 us
      - as operating
-     - 48 uA average
-     - computed, 2 mA for 240 ns in 10 us
+     - 44 uA average
+     - computed, 2 mA for 220 ns in 10 us
    * - Power-down, en low and ibias off
      - 0.33 uA at tt, 0.25 to 1.53 uA over the corners
      - none
@@ -404,8 +404,10 @@ clone (2026-12-24) at the five corners: tt (1.8 V, 27 C), ss_hot and
 ss_cold (1.62 V, 125 and -40 C, resistors and capacitors high) and ff_cold
 and ff_hot (1.98 V, -40 and 125 C, low). Every cell is its extracted layout
 (capacitance only), the comparator with its input networks and the kit's
-gate-driver and clock cells included, and the coil is its lumped model. Min and max are over the corners, and
-typical is tt.
+gate-driver and clock cells included, and the coil is its lumped model. Min
+and max are over the corners, and typical is tt. Every testbench loads each
+pad with 50 fF to vss for its bond pad, which the IP does not contain, and
+the Sdd11 and Zdd figures are for that load.
 
 .. list-table::
    :header-rows: 1
@@ -454,7 +456,8 @@ typical is tt.
      - -23.2
      - -19.3
      - -15.1
-     - worst at ff_cold, 1.15 GHz; -15 dB stretch met
+     - worst at ff_cold, 1.15 GHz; -15 dB stretch met with 50 fF on each
+       pad, and failing at ff_cold with bare pads
    * - Gain, pad to output (dB)
      - at least 2
      - 4.16
@@ -645,20 +648,20 @@ the termination against code comes from ``signoff sim``.
 
 .. figure:: sdd11.png
 
-   Sdd11 against frequency, with the -10 dB limit over 50 MHz to 5 GHz. The
-   dots are each corner's worst point in the band as signoff judged it. From
-   the ac bench in CI's ``signoff run signoff/stoic.toml`` on 2026-12-24,
-   five corners, extracted core.
+   Sdd11 against frequency, with 50 fF on each pad, and the -10 dB limit
+   over 50 MHz to 5 GHz. The dots are each corner's worst point in the band
+   as signoff judged it. From the ac bench in CI's ``signoff run
+   signoff/stoic.toml`` on 2026-12-24, five corners, extracted core.
 
 .. figure:: zdd.png
 
    Real and imaginary parts of the differential input impedance at the
-   pads against frequency, at tt and at the corner of the worst Sdd11. At
-   50 MHz the real part is the trimmed termination plus the coils' metal 5
-   resistance (four halves in the path). Above a few hundred megahertz the
-   array's off branches conduct through their switches' junctions, and the
-   coil turns the array's falling resistance into a rise at the band edge.
-   From the ac bench in CI's ``signoff run signoff/stoic.toml`` on
+   pads against frequency, with 50 fF on each pad, at tt and at the corner
+   of the worst Sdd11. At 50 MHz the real part is the trimmed termination
+   plus the coils' metal 5 resistance (four halves in the path). Above a few
+   hundred megahertz the array's off branches conduct through their
+   switches' junctions, and the coil turns the array's falling resistance
+   into a rise at the band edge. From the ac bench in CI's ``signoff run signoff/stoic.toml`` on
    2026-12-24, extracted core.
 
 .. figure:: gain.png

@@ -69,7 +69,7 @@ replica alone. track is asynchronous, so it passes two flip-flops before its
 edge is taken. The edge that accepts a request raises cal_on, the next puts
 the first trial 10000 on rcode, the next raises cmp_en, and the five
 decisions follow as at power-up. cal_on falls on the edge of the last
-decision, 12 edges (240 ns at 50 MHz) after it rose. rcode keeps the result
+decision, 11 edges (220 ns at 50 MHz) after it rose. rcode keeps the result
 between searches.
 
 The legs move one LSB towards the replica's result on the edge that ends a
@@ -247,11 +247,12 @@ worse. The skin part does not follow corner or temperature.
 Input impedance at the band edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The zdd bench (benches/blocks/zdd.sp) drives the front end and the
-termination array at each corner's trimmed code with a differential test
-current and, in a second copy, with 50 ohm ports, and prints Re Zdd at the
-pads at 50 MHz, 1, 3 and 5 GHz, the worst Sdd11 with its frequency, and Zdd of
-the array alone at tp and tn. On the earlier clamps and coil it reproduced the
+The zdd bench (benches/blocks/zdd.sp) loads each pad with 50 fF for its
+bond pad, as every bench that drives the pads does, and drives the front end
+and the termination array at each corner's trimmed code with a differential
+test current and, in a second copy, with 50 ohm ports. It prints Re Zdd at
+the pads at 50 MHz, 1, 3 and 5 GHz, the worst Sdd11 with its frequency, and
+Zdd of the array alone at tp and tn. On the earlier clamps and coil it reproduced the
 ac bench at ff_cold (-14.24 dB and 148.2 ohm at 5 GHz).
 
 Re Zdd at the pads rises at 5 GHz because of the termination array. Above a

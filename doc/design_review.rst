@@ -374,9 +374,9 @@ Design review
        source, 4.1 mA in all instead of 2.1 mA.
      - medium
      - Each rising edge of track asks for one search, and cal_on is high from
-       one cycle before its first trial to its last decision (240 ns at
+       one cycle before its first trial to its last decision (220 ns at
        50 MHz), so the system switches the currents. At one search every
-       10 us the average is 48 uA.
+       10 us the average is 44 uA.
      - Track bench at every corner with the currents switched by cal_on;
        logic bench checks cal_on's timing; the datasheet states the average.
    * - H5
@@ -467,6 +467,12 @@ Design review
        left as they are.
      - the notes' coil values against L = 3 R^2 C_L / 8, k = 1/3 and
        C_B = C_L / 8; sdd11 rows.
+   * - L1
+     - Sdd11 and Zdd figures omitted the benches' 50 fF on each pad; cal_on
+       was given 12 edges high, not 11.
+     - low
+     - Load stated beside those figures; 11 edges, 220 ns, 44 uA.
+     - ac bench's port deck; logic bench's search_edges.
 
 Figures of R1 to H5 are from CI's ``signoff run signoff/stoic.toml`` on
 2026-12-23, with the clamps, the termination array and the gain stage
@@ -477,7 +483,8 @@ of it, F1 to F10 in the first cut (read as netlists, benches and waveforms,
 and re-measured at tt with independent decks), P1 to P5 in the plan as
 changed after the first cut, G1 to G11 in the drawn core, H1 to H5 in
 the plan for the modes, J1 to J6 in the core after the clamps, timing and
-documents, and K4 and K5 in the plan for the equalizer.
+documents, K4 and K5 in the plan for the equalizer, and L1 in the
+documents after them.
 
 Design history
 --------------

@@ -42,13 +42,13 @@ flow.
 | Termination after trim, both supply ends | 94 to 106 ohm | 98.75 ohm (ss_cold, 1.98 V), 101.82 ohm (ff_cold, 1.98 V) | extracted, coil model | trim |
 | Termination after trim, 30 mismatch samples at tt | 94 to 106 ohm | 97.47 and 103.51 ohm | extracted, coil model | trim |
 | Termination before trim, code 10000 | reported | 84.76 to 116.96 ohm | extracted, coil model | trim |
-| Sdd11, 50 MHz to 5 GHz | at most -10 dB | -15.11 dB (ff_cold) | extracted, coil model | ac |
+| Sdd11, 50 MHz to 5 GHz | at most -10 dB | -15.11 dB (ff_cold) | extracted, coil model, 50 fF a pad | ac |
 | Gain, pad to output | at least 2 dB | 4.16 dB (ff_hot) | extracted, coil model | ac |
 | Bandwidth, pad to output | at least 3 GHz | 3.43 GHz (ff_cold) | extracted, coil model | ac |
 | Eye, PRBS7 at 6 Gb/s, 200 mVppd at the pads | at least 150 mV | 234 mV (ff_hot) | extracted, coil model | receiver |
 | Supply current, calibration idle | at most 2.5 mA at tt | 2.12 mA | extracted, coil model | receiver |
 | Model bandwidth against the transistors | -10 to 10% | 0.96% (ss_hot) | extracted, coil model | model |
-| Sdd11, stretch | at most -15 dB | -15.11 dB (ff_cold) | extracted, coil model | ac |
+| Sdd11, stretch | at most -15 dB | -15.11 dB (ff_cold) | extracted, coil model, 50 fF a pad | ac |
 | Eye at 8 Gb/s, stretch | at least 150 mV | 223 mV (ff_hot) | extracted, coil model | receiver_8g |
 | Logic bench, failures | 0 | 0 | RTL in Icarus | logic |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus | logic |
