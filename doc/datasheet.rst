@@ -661,8 +661,8 @@ the termination against code comes from ``signoff sim``.
    plus the coils' metal 5 resistance (four halves in the path). Above a few
    hundred megahertz the array's off branches conduct through their
    switches' junctions, and the coil turns the array's falling resistance
-   into a rise at the band edge. From the ac bench in CI's ``signoff run signoff/stoic.toml`` on
-   2026-12-24, extracted core.
+   into a rise at the band edge. From the ac bench in CI's ``signoff run
+   signoff/stoic.toml`` on 2026-12-24, extracted core.
 
 .. figure:: gain.png
 

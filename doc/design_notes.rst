@@ -248,12 +248,12 @@ Input impedance at the band edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The zdd bench (benches/blocks/zdd.sp) loads each pad with 50 fF for its
-bond pad, as every bench that drives the pads does, and drives the front end
-and the termination array at each corner's trimmed code with a differential
-test current and, in a second copy, with 50 ohm ports. It prints Re Zdd at
-the pads at 50 MHz, 1, 3 and 5 GHz, the worst Sdd11 with its frequency, and
-Zdd of the array alone at tp and tn. On the earlier clamps and coil it reproduced the
-ac bench at ff_cold (-14.24 dB and 148.2 ohm at 5 GHz).
+bond pad and drives the front end and the termination array at each
+corner's trimmed code with a differential test current and, in a second
+copy, with 50 ohm ports. It prints Re Zdd at the pads at 50 MHz, 1, 3 and
+5 GHz, the worst Sdd11 with its frequency, and Zdd of the array alone at tp
+and tn. On the earlier clamps and coil it reproduced the ac bench at ff_cold
+(-14.24 dB and 148.2 ohm at 5 GHz).
 
 Re Zdd at the pads rises at 5 GHz because of the termination array. Above a
 few hundred megahertz its off branches conduct through their switches' drain
